@@ -1,0 +1,254 @@
+.. ============================================================================
+.. design_review.rst  Design review findings and what covers them
+.. ============================================================================
+
+=============
+Design review
+=============
+
+The plan of the library was reviewed before any design work. The review read
+only the requirements and the plan, worked concrete cases through them and kept
+only the faults it could show with a failing case. The plan was then changed
+for each finding. A part that is not built yet cannot be covered, so its row
+says so and names its key in ``signoff/pending``.
+
+1. Findings
+===========
+
+The twelve findings of the review are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 1
+     - With the Act.b break spacing left out of the model, the solver uses the
+       freedom and the Rust checker stops the build. Signoff counts a build
+       that fails as no catch, and an inverted share term fails the same way
+       in the router.
+     - high
+     - Both faults are ``command`` entries that rebuild one cell and expect
+       the checker's message or the diffusion check's message. A diffusion
+       check before routing names the two nets.
+     - Faults check of ``signoff run signoff/core.toml`` (drop_spacing,
+       invert_share).
+   * - 2
+     - Characterising 57 arcs at two corners on a 7 by 7 grid takes about
+       6,300 ngspice runs, which is 55 minutes on two cores before any other
+       stage.
+     - high
+     - One deck per arc holds the whole grid as parallel instances with both
+       edges, on a 6 by 6 grid at the kit's bends. The side state is screened
+       at one point, and the budget counts core-minutes for two and eight
+       cores.
+     - Not covered yet, because the characteriser does not exist and its cost
+       cannot be measured (``todo:budget:ci_two_cores``).
+   * - 3
+     - One limits file and one Liberty per corner for both configurations
+       makes the core run sign off a Liberty of eleven cells while listing
+       five, compare five rebuilt views with eleven and run a bench that names
+       a release cell. No core cell is ever placed beside a release cell.
+     - high
+     - The kit file holds only kind, kit and corners. Each configuration has
+       its own limits, benches and Liberty, and the release configuration
+       lists all eleven cells and the full block (385 junctions).
+     - Not covered yet, because the release configuration and every Liberty
+       file do not exist (``todo:check:release_signoff``,
+       ``todo:view:liberty_typ``).
+   * - 4
+     - A pending row keyed to a configuration's check, written before its part
+       exists, has nothing failing under it, and signoff fails such a row.
+     - high
+     - A part enters a configuration when it exists. Until then it is a row
+       under a ``todo:`` key that names no configuration.
+     - Signoff's pending items in every CI run (``todo:`` keys name no
+       configuration).
+   * - 5
+     - The channel holds one row of 0.30 um poly pads. Three gates at the
+       uncontacted pitch of 0.31 um leave 0.13 um for the middle pad, which
+       needs 0.30 um plus Gat.b, so the sum stack of FA_MIR_X1 cannot be
+       drawn.
+     - high
+     - The gap function and the placement model count pad rows, and a narrow
+       device may put its pad in a second row. A bound on each column keeps
+       the crossing nets within the Metal1 rows left there.
+     - Gap function unit tests (plafa ``place::tests``, pad spacing at and
+       past each limit). CGEN_X1 drc and lvs in signoff. FA_MIR_X1 not built
+       yet (``todo:cell:FA_MIR_X1``).
+   * - 6
+     - Exhaustive search with free pairing visits about 3.2e12 placements at
+       six devices a strip, about 1.8 hours for each case.
+     - high
+     - Plain enumeration serves up to five devices a strip. At six, a search
+       memoised on the placed devices and the last column is used, and both
+       must agree on every case of five.
+     - Not covered yet, because the exhaustive search and its study do not
+       exist (``todo:study:exhaustive_width``).
+   * - 7
+     - Verilog delays copied from a rebuilt Liberty change in the last digit
+       while signoff compares Verilog exactly. A newer CP-SAT may return the
+       mirror placement and move every pin.
+     - medium
+     - Verilog reads the committed Liberty. The ortools version is pinned and
+       Cargo.lock is committed, and a tie-break term and a mirror cut make
+       every optimum unique.
+     - ``solver/test_solve.py`` checks that two solves give equal values.
+       Cargo.lock and the ortools pin are committed. Signoff's rebuilt check
+       is not configured yet (``todo:check:rebuilt``).
+   * - 8
+     - A cut that excludes one unroutable placement lets its mirror image and
+       its flipped twins return with the same routing problem.
+     - medium
+     - The cut excludes every placement that differs only by flips of
+       same-net devices, and placement excludes the mirror image.
+     - The retry count and each infeasible placement are printed by the build
+       of every cell.
+   * - 9
+     - The platform's make_tracks.tcl has Metal1 at 0.48 um and Metal2 at
+       0.42 um, the reverse of the tech LEF, so a pin on one Metal2 track
+       meets the router's grid in one placement out of seven.
+     - medium
+     - The block flow uses a tracks file generated from the template, and
+       every pin lets a Via1 land on two Metal2 tracks.
+     - ``tech/make_tracks.tcl`` generated from the template (tests/tech). Pin
+       access on two Metal2 tracks is a hard constraint of the routing model.
+       The routed check is not built yet (``todo:block:core``).
+   * - 10
+     - run_drc.py reports the density rules M2.j to M5.j, TM1.c, TM2.c and
+       GFil.g on any lone cell, so no cell could agree with the Rust checker.
+     - medium
+     - The agreement study runs with ``--no_density`` and says why. Density
+       is judged on the filled block by ``make shuttle``.
+     - Not covered yet, because the agreement study and ``make shuttle`` do
+       not exist (``todo:study:checker_agreement``,
+       ``todo:study:shuttle_readiness``).
+   * - 11
+     - An AOI21 and an inverter with CI nearest the AOI node is the netlist of
+       sg13g2_a21o_1, whose CI already leads P.
+     - medium
+     - CGEN_X1 is sized for the carry path, its CI to CO delay must be at
+       most 90% of the kit cell's fastest arc at the same load, and its
+       datasheet names the shared topology.
+     - CGEN_X1's original check in signoff covers its drawn geometry only.
+       The speed margin is not covered yet, because the bench does not exist
+       (``todo:bench:cgen_lead``).
+   * - 12
+     - Power at 12.5 MHz averaged over 40 ns vectors instead of 80 ns is off
+       by a factor of two, and nothing outside signoff's re-simulation would
+       catch it.
+     - medium
+     - Power is compared with α·C·V²·f, one worst delay with a second deck,
+       swing with a DC operating point and the block's OpenSTA delay with a
+       transistor-level run. Every worst pick is tested with the worst value
+       first and last.
+     - Not covered yet, because no bench or block exists
+       (``todo:check:power_hand_calc``, ``todo:check:delay_second_deck``,
+       ``todo:check:swing_dc_point``, ``todo:check:worst_pick_order``,
+       ``todo:study:block_critical_path``).
+
+2. Smaller corrections and routing probes
+=========================================
+
+Three smaller corrections were made. The rule JSON spells names with an
+underscore (Act_b), and ``plafa`` reports them under the deck's names (Act.b).
+The outputs of FA_SRPL_X1 are latch nodes driven by the pass network rather
+than restoring stages, so its Liberty assumes an ideal input ramp and the
+block study measures the error. The block flow's track file is the one
+generated from the template.
+
+The routing of the mirror adder was then probed on its width-optimal
+placement. The runs are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 26 40
+
+   * - Geometry
+     - Metal2
+     - Result
+   * - Kit diffusion heights, 15 columns
+     - vertical only
+     - infeasible, proved in 0.1 units of solver work
+   * - Kit diffusion heights, 15 columns
+     - both directions
+     - infeasible, proved in 40 units
+   * - Kit diffusion heights, crossing bound
+     - both directions
+     - two sites wider and still not routed
+   * - Diffusion at the rule limits, 18 sites
+     - horizontal inside the cell at 0.63 + 0.42k um
+     - routed by a negotiated-congestion router, and confirmed by CP-SAT from
+       that hint in 0.01 units (no assignment alone in 120)
+
+In the infeasible runs one column lost four of its nine Metal1 rows to the
+two supply straps, its poly-contact row was closed by the pads beside it, and
+six nets had to cross it. The placement model therefore bounds the nets that
+cross each column by the rows left there, and may separate a PMOS device from
+its NMOS partner. With each strip's diffusion at the rule limit toward its
+rail (NMOS bottom at 0.48 um by pSD.j, PMOS top at 3.30 um by pSD.i, PMOS at
+most 1.09 um), the supply straps cross only the outermost rows and the channel
+holds two poly-contact rows. The plan takes that geometry, poses routing as a
+feasibility model that accepts a hint, and has the drawing fill same-net
+notches and small pads (M1.b, M1.d). The hint router is not built yet
+(``todo:tool:heuristic_router``), so CGEN_X1 is routed by CP-SAT alone, and
+the mirror adder's routing is not covered yet (``todo:cell:FA_MIR_X1``).
+
+3. Second review
+================
+
+A second review of the plan worked four more cases through it. Only the first
+concerns a part built now. The cases are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 1
+     - Both cell edges lie on the 0.48 um Metal2 grid. When two abutted cells
+       each put a signal wire on their shared edge track, the wires merge into
+       one legal shape, so two nets are shorted and DRC reports nothing.
+     - high
+     - The routing model keeps every signal Metal1 and Metal2 shape at least
+       half the spacing rule inside both cell edges, so neither edge track is
+       used.
+     - Routing grid unit test ``route::tests::edge_tracks_barred``. CGEN_X1's
+       abutment check in signoff.
+   * - 2
+     - Liberty built from ideal ramps leaves out the load that the data inputs
+       of MUX2_TG_X1 and the pass inputs of FA_SRPL_X1 put on their drivers.
+       The block study simulates only the path that OpenSTA ranks critical by
+       those tables, so the SRPL error may never be measured and has no limit.
+     - high
+     - The block study simulates the slowest routed paths through FA_SRPL_X1,
+       through a data pin of MUX2_TG_X1 and through its select pin, and holds
+       each to a stated limit against OpenSTA.
+     - Not covered yet, because the core block and its study do not exist
+       (``todo:study:block_srpl_paths``).
+   * - 3
+     - The full adder comparison gives FA_SRPL_X1 its complemented inputs at
+       no cost, while every other adder forms its own.
+     - medium
+     - The comparison drives true inputs only. Kit inverters form A_N, B_N and
+       CI_N inside the measured FA_SRPL_X1 circuit, and their area, delay and
+       power are counted.
+     - Not covered yet, because the full adder bench does not exist
+       (``todo:bench:fa_true_inputs``).
+   * - 4
+     - Average power read from the cell's own supply misses the energy that
+       pass networks draw through the input drivers, which favours
+       pass-transistor cells.
+     - medium
+     - Power is the cell's supply plus the supplies of its input drivers, on
+       both sides of the comparison, with identical drivers.
+     - Not covered yet, because the full adder bench does not exist
+       (``todo:bench:driver_power``).

@@ -1,0 +1,338 @@
+// ============================================================================
+// draw.rs  --  placed and routed cell to rectangles on the kit's layers
+// ============================================================================
+
+use crate::error::{Error, Result};
+use crate::geom::{CellLayout, Direction, Layer, Pin, PinUse, Rect, Shape};
+use crate::netlist::Subckt;
+use crate::place::{Placement, Problem};
+use crate::route::{Footprints, Grid, Routing};
+use crate::stack::Stack;
+use crate::template::Template;
+use std::collections::{BTreeMap, BTreeSet};
+
+struct Canvas {
+    shapes: Vec<Shape>,
+}
+
+impl Canvas {
+    fn add(&mut self, layer: Layer, rect: Rect, net: Option<&str>) {
+        self.shapes.push(Shape { layer, rect, net: net.map(|n| n.to_string()) });
+    }
+}
+
+fn at(x: i64, y: i64, half: (i64, i64)) -> Rect {
+    Rect::new(x - half.0, y - half.1, x + half.0, y + half.1)
+}
+
+/// Draw one cell.
+#[allow(clippy::too_many_arguments)]
+pub fn draw(
+    subckt: &Subckt,
+    problem: &Problem,
+    stack: &Stack,
+    template: &Template,
+    fp: &Footprints,
+    placement: &Placement,
+    grid: &Grid,
+    routing: &Routing,
+    m1_area: i64,
+    m2_area: i64,
+) -> Result<CellLayout> {
+    let w = placement.width;
+    let h = stack.height;
+    let mut c = Canvas { shapes: Vec::new() };
+
+    // row frame: boundary, rails, ties, implant and well
+    c.add(Layer::PrBoundary, Rect::new(0, template.boundary.y[0], w, template.boundary.y[1]), None);
+    c.add(Layer::Metal1, Rect::new(0, template.rails.vss[0], w, template.rails.vss[1]), Some("VSS"));
+    c.add(Layer::Metal1, Rect::new(0, template.rails.vdd[0], w, template.rails.vdd[1]), Some("VDD"));
+    let t = &template.tie;
+    c.add(Layer::Activ, Rect::new(-t.activ_x[0], t.vss_activ[0], w + t.activ_x[1], t.vss_activ[1]), Some("VSS"));
+    c.add(Layer::Activ, Rect::new(-t.activ_x[0], t.vdd_activ[0], w + t.activ_x[1], t.vdd_activ[1]), Some("VDD"));
+    let mut x = t.contact_x0;
+    while x + t.contact <= w {
+        c.add(Layer::Cont, Rect::new(x, t.vss_contact[0], x + t.contact, t.vss_contact[1]), Some("VSS"));
+        c.add(Layer::Cont, Rect::new(x, t.vdd_contact[0], x + t.contact, t.vdd_contact[1]), Some("VDD"));
+        x += t.contact_pitch;
+    }
+    let p = &template.psd;
+    c.add(Layer::PSd, Rect::new(-p.x_overhang, p.tie_y[0], w + p.x_overhang, p.tie_y[1]), None);
+    c.add(Layer::PSd, Rect::new(-p.x_overhang, p.pmos_y[0], w + p.x_overhang, p.pmos_y[1]), None);
+    let nw = &template.nwell;
+    c.add(Layer::NWell, Rect::new(-nw.x_overhang, nw.y[0], w + nw.x_overhang, nw.y[1]), Some("VDD"));
+
+    // diffusion of each device
+    let cols = &placement.columns;
+    let half_l = stack.gate_length / 2;
+    for s in 0..2 {
+        let pmos = s == 1;
+        let pick = |k: usize| if pmos { cols[k].pmos } else { cols[k].nmos };
+        for k in 0..cols.len() {
+            let Some((d, _)) = pick(k) else { continue };
+            let dev = &problem.devices[d];
+            let reach = |other: usize, toward_right: bool| -> i64 {
+                let ox = cols[other].x;
+                let near_edge = if toward_right { ox - half_l } else { ox + half_l };
+                let ow = problem.devices[pick(other).unwrap().0].width;
+                // the wider device stops Gat.d short of its neighbour's gate line
+                let back_off = if dev.width > ow { poly_to_activ(stack) } else { 0 };
+                if toward_right { near_edge - back_off } else { near_edge + back_off }
+            };
+            let x0 = if k > 0 && placement.shared[k - 1][s] { reach(k - 1, false) } else { cols[k].x - stack.end_diffusion };
+            let x1 = if k + 1 < cols.len() && placement.shared[k][s] { reach(k + 1, true) } else { cols[k].x + stack.end_diffusion };
+            let (y0, y1) = if pmos { (stack.pmos_top - dev.width, stack.pmos_top) } else { (stack.nmos_bottom, stack.nmos_bottom + dev.width) };
+            c.add(Layer::Activ, Rect::new(x0, y0, x1, y1), None);
+        }
+    }
+
+    // gate lines, poly pads and their contacts
+    for col in cols {
+        let mut y0 = i64::MAX;
+        let mut y1 = i64::MIN;
+        let pad_y = stack.pad_y(col.pad_high);
+        let mut gate = None;
+        for (d, pmos) in [(col.nmos, false), (col.pmos, true)] {
+            let Some((d, _)) = d else { continue };
+            let dev = &problem.devices[d];
+            gate = Some(dev.gate.clone());
+            if pmos {
+                y1 = y1.max(stack.pmos_top + stack.endcap);
+                y0 = y0.min(stack.pmos_top - dev.width - stack.endcap);
+            } else {
+                y0 = y0.min(stack.nmos_bottom - stack.endcap);
+                y1 = y1.max(stack.nmos_bottom + dev.width + stack.endcap);
+            }
+        }
+        let gate = gate.ok_or_else(|| Error::new("empty gate column"))?;
+        let half_pad = stack.pad / 2;
+        y0 = y0.min(pad_y - half_pad);
+        y1 = y1.max(pad_y + half_pad);
+        c.add(Layer::GatPoly, Rect::new(col.x - half_l, y0, col.x + half_l, y1), Some(&gate));
+        c.add(Layer::GatPoly, at(col.x, pad_y, (half_pad, half_pad)), Some(&gate));
+    }
+
+    // contacts chosen by the routing model, and supply straps
+    let xs = &grid.xs;
+    let rows = &grid.rows;
+    let half_cont = (stack.contact / 2, stack.contact / 2);
+    for (net, route) in &routing.nets {
+        for &(x, r) in &route.contacts {
+            c.add(Layer::Cont, at(xs[x], rows[r], half_cont), Some(net));
+            c.add(Layer::Metal1, at(xs[x], rows[r], fp.contact_pad), Some(net));
+        }
+    }
+    for (x, r, net) in &grid.fixed {
+        let (cx, cy) = (xs[*x], rows[*r]);
+        c.add(Layer::Cont, at(cx, cy, half_cont), Some(net));
+        c.add(Layer::Metal1, at(cx, cy, fp.contact_pad), Some(net));
+        let rail = if net == "VSS" { template.rails.vss[1] } else { template.rails.vdd[0] };
+        c.add(Layer::Metal1, Rect::new(cx - fp.wire.0, rail.min(cy), cx + fp.wire.0, rail.max(cy)), Some(net));
+    }
+
+    // routed metal
+    for (net, route) in &routing.nets {
+        for &((xa, ra), (xb, rb)) in &route.m1_edges {
+            c.add(Layer::Metal1, at(xs[xa], rows[ra], fp.wire).union(&at(xs[xb], rows[rb], fp.wire)), Some(net));
+        }
+        for &(x, r) in &route.m1_nodes {
+            c.add(Layer::Metal1, at(xs[x], rows[r], fp.wire), Some(net));
+        }
+        for &((xa, ra), (xb, rb)) in &route.m2_edges {
+            c.add(Layer::Metal2, at(xs[xa], rows[ra], fp.m2_wire).union(&at(xs[xb], rows[rb], fp.m2_wire)), Some(net));
+        }
+        for &(x, r) in &route.vias {
+            c.add(Layer::Via1, at(xs[x], rows[r], (fp.via / 2, fp.via / 2)), Some(net));
+            c.add(Layer::Metal1, at(xs[x], rows[r], fp.via_pad_m1), Some(net));
+            c.add(Layer::Metal2, at(xs[x], rows[r], fp.via_pad_m2), Some(net));
+        }
+    }
+
+    // same-net notches and the Metal1 minimum area
+    fill_notches(&mut c, Layer::Metal1, stack.m1_space);
+    fill_notches(&mut c, Layer::Metal2, stack.m2_space);
+    grow_small_metal(&mut c, Layer::Metal1, m1_area, stack.m1_width, stack.m1_space, w)?;
+    grow_small_metal(&mut c, Layer::Metal2, m2_area, stack.m2_width, stack.m2_space, w)?;
+
+    // pins in the schematic's port order
+    let mut pins = Vec::new();
+    for port in &subckt.ports {
+        let direction = *subckt
+            .directions
+            .get(port)
+            .ok_or_else(|| Error::new(format!("{}: port {} has no direction", subckt.name, port)))?;
+        let pin_use = match port.as_str() {
+            "VDD" => PinUse::Power,
+            "VSS" => PinUse::Ground,
+            _ => PinUse::Signal,
+        };
+        // a pin is all Metal1 of its net: rails with their straps, signal wires with their pads
+        let rects: Vec<Rect> =
+            c.shapes.iter().filter(|s| s.layer == Layer::Metal1 && s.net.as_deref() == Some(port)).map(|s| s.rect).collect();
+        if rects.is_empty() {
+            return Err(Error::new(format!("{}: pin {} has no Metal1", subckt.name, port)));
+        }
+        let label_at = if pin_use == PinUse::Signal {
+            let route = routing.nets.get(port).ok_or_else(|| Error::new(format!("{}: pin {} is not routed", subckt.name, port)))?;
+            let &(x, r) = route.access.first().ok_or_else(|| Error::new(format!("{}: pin {} has no access point", subckt.name, port)))?;
+            (xs[x], rows[r])
+        } else {
+            let rail = if port == "VDD" { template.rails.vdd } else { template.rails.vss };
+            (w / 2 / 5 * 5, (rail[0] + rail[1]) / 2)
+        };
+        let direction = if pin_use == PinUse::Signal { direction } else { Direction::Inout };
+        pins.push(Pin { name: port.clone(), direction, pin_use, rects, label_at });
+    }
+
+    let mut shapes = c.shapes;
+    shapes.sort();
+    shapes.dedup();
+    Ok(CellLayout { name: subckt.name.clone(), width: w, height: h, shapes, pins })
+}
+
+fn poly_to_activ(stack: &Stack) -> i64 {
+    stack.gat_d()
+}
+
+/// Close gaps narrower than the spacing rule between facing shapes of one net.
+fn fill_notches(c: &mut Canvas, layer: Layer, space: i64) {
+    let nets: BTreeSet<String> = c.shapes.iter().filter(|s| s.layer == layer).filter_map(|s| s.net.clone()).collect();
+    for net in nets {
+        loop {
+            let rects: Vec<Rect> =
+                c.shapes.iter().filter(|s| s.layer == layer && s.net.as_deref() == Some(&net)).map(|s| s.rect).collect();
+            let mut fill = None;
+            'pairs: for (i, ra) in rects.iter().enumerate() {
+                for rb in rects.iter().skip(i + 1) {
+                    if let Some(r) = bridge(ra, rb, space) {
+                        let near_other = c.shapes.iter().any(|s| {
+                            s.layer == layer && s.net.as_deref() != Some(&net) && s.rect.distance(&r) < space as f64
+                        });
+                        if !near_other && !rects.iter().any(|q| q.contains(&r)) {
+                            fill = Some(r);
+                            break 'pairs;
+                        }
+                    }
+                }
+            }
+            match fill {
+                Some(r) => c.add(layer, r, Some(&net)),
+                None => break,
+            }
+        }
+    }
+}
+
+/// The rectangle that closes a gap narrower than the spacing rule between two facing shapes.
+fn bridge(ra: &Rect, rb: &Rect, space: i64) -> Option<Rect> {
+    let gap_x = (rb.x0 - ra.x1).max(ra.x0 - rb.x1);
+    let gap_y = (rb.y0 - ra.y1).max(ra.y0 - rb.y1);
+    if gap_x > 0 && gap_x < space && gap_y < 0 {
+        let (x0, x1) = if ra.x1 < rb.x0 { (ra.x1, rb.x0) } else { (rb.x1, ra.x0) };
+        Some(Rect::new(x0, ra.y0.max(rb.y0), x1, ra.y1.min(rb.y1)))
+    } else if gap_y > 0 && gap_y < space && gap_x < 0 {
+        let (y0, y1) = if ra.y1 < rb.y0 { (ra.y1, rb.y0) } else { (rb.y1, ra.y0) };
+        Some(Rect::new(ra.x0.max(rb.x0), y0, ra.x1.min(rb.x1), y1))
+    } else {
+        None
+    }
+}
+
+/// Grow metal pieces below the minimum area, in the first direction that keeps clear of other nets.
+fn grow_small_metal(c: &mut Canvas, layer: Layer, min_area: i64, wire: i64, space: i64, width: i64) -> Result<()> {
+    let nets: BTreeSet<String> = c.shapes.iter().filter(|s| s.layer == layer).filter_map(|s| s.net.clone()).collect();
+    for net in nets {
+        let rects: Vec<Rect> =
+            c.shapes.iter().filter(|s| s.layer == layer && s.net.as_deref() == Some(&net)).map(|s| s.rect).collect();
+        for group in components(&rects) {
+            let area = union_area(&group);
+            if area >= min_area {
+                continue;
+            }
+            let need = ((min_area - area + wire - 1) / wire + 4) / 5 * 5;
+            let half = ((need + 1) / 2 + 4) / 5 * 5;
+            // stubs of wire width from each piece of the group, both ways and to one side
+            let mut candidates = Vec::new();
+            for r in &group {
+                let cy = (r.y0 + r.y1) / 2 / 5 * 5;
+                let cx = (r.x0 + r.x1) / 2 / 5 * 5;
+                let (hy0, hy1) = (cy - wire / 2, cy - wire / 2 + wire);
+                let (vx0, vx1) = (cx - wire / 2, cx - wire / 2 + wire);
+                candidates.push(Rect::new(r.x0 - half, hy0, r.x1 + half, hy1));
+                candidates.push(Rect::new(r.x0 - need, hy0, r.x1, hy1));
+                candidates.push(Rect::new(r.x0, hy0, r.x1 + need, hy1));
+                candidates.push(Rect::new(vx0, r.y0 - half, vx1, r.y1 + half));
+                candidates.push(Rect::new(vx0, r.y0 - need, vx1, r.y1));
+                candidates.push(Rect::new(vx0, r.y0, vx1, r.y1 + need));
+            }
+            let clear = |g: &Rect| {
+                g.x0 >= space / 2
+                    && g.x1 <= width - space / 2
+                    && !c.shapes.iter().any(|s| s.layer == layer && s.net.as_deref() != Some(&net) && s.rect.distance(g) < space as f64)
+            };
+            let mut grown = None;
+            for g in candidates {
+                let mut with = group.clone();
+                with.push(g);
+                if clear(&g) && union_area(&with) >= min_area {
+                    grown = Some(g);
+                    break;
+                }
+            }
+            if let Some(g) = grown {
+                c.add(layer, g, Some(&net));
+            }
+        }
+    }
+    Ok(())
+}
+
+/// Groups of rectangles that touch.
+pub fn components(rects: &[Rect]) -> Vec<Vec<Rect>> {
+    let mut parent: Vec<usize> = (0..rects.len()).collect();
+    fn find(p: &mut Vec<usize>, i: usize) -> usize {
+        let mut i = i;
+        while p[i] != i {
+            p[i] = p[p[i]];
+            i = p[i];
+        }
+        i
+    }
+    for i in 0..rects.len() {
+        for j in i + 1..rects.len() {
+            if rects[i].touches(&rects[j]) {
+                let (a, b) = (find(&mut parent, i), find(&mut parent, j));
+                parent[a] = b;
+            }
+        }
+    }
+    let mut groups: BTreeMap<usize, Vec<Rect>> = BTreeMap::new();
+    for i in 0..rects.len() {
+        let root = find(&mut parent, i);
+        groups.entry(root).or_default().push(rects[i]);
+    }
+    groups.into_values().collect()
+}
+
+/// Area of a union of rectangles, by coordinate compression.
+pub fn union_area(rects: &[Rect]) -> i64 {
+    let mut xs: Vec<i64> = rects.iter().flat_map(|r| [r.x0, r.x1]).collect();
+    xs.sort();
+    xs.dedup();
+    let mut area = 0;
+    for w in xs.windows(2) {
+        let mut spans: Vec<(i64, i64)> = rects.iter().filter(|r| r.x0 <= w[0] && r.x1 >= w[1]).map(|r| (r.y0, r.y1)).collect();
+        spans.sort();
+        let mut covered = 0;
+        let mut end = i64::MIN;
+        for (a, b) in spans {
+            let a = a.max(end);
+            if b > a {
+                covered += b - a;
+            }
+            end = end.max(b);
+        }
+        area += covered * (w[1] - w[0]);
+    }
+    area
+}

@@ -1,0 +1,139 @@
+// ============================================================================
+// lp.rs  --  integer models in the LP format of OR-Tools' model builder
+// ============================================================================
+
+use std::collections::BTreeMap;
+use std::fmt::Write;
+
+/// Turn any text into a legal variable or row name.
+pub fn ident(text: &str) -> String {
+    text.chars()
+        .map(|c| if c.is_ascii_alphanumeric() || c == '_' { c } else { '_' })
+        .collect()
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Sense {
+    Le,
+    Ge,
+    Eq,
+}
+
+#[derive(Debug, Clone, Default)]
+pub struct Model {
+    vars: Vec<(String, i64, i64)>,
+    index: BTreeMap<String, usize>,
+    rows: Vec<(String, Vec<(i64, usize)>, Sense, i64)>,
+    row_names: BTreeMap<String, usize>,
+    objective: BTreeMap<usize, i64>,
+}
+
+impl Model {
+    pub fn new() -> Model {
+        Model::default()
+    }
+
+    /// Declare an integer variable; declaring it again returns the same index.
+    pub fn var(&mut self, name: &str, lo: i64, hi: i64) -> usize {
+        let name = ident(name);
+        if let Some(&i) = self.index.get(&name) {
+            return i;
+        }
+        self.vars.push((name.clone(), lo, hi));
+        self.index.insert(name, self.vars.len() - 1);
+        self.vars.len() - 1
+    }
+
+    pub fn bin(&mut self, name: &str) -> usize {
+        self.var(name, 0, 1)
+    }
+
+    pub fn get(&self, name: &str) -> Option<usize> {
+        self.index.get(&ident(name)).copied()
+    }
+
+    pub fn name(&self, v: usize) -> &str {
+        &self.vars[v].0
+    }
+
+    pub fn num_vars(&self) -> usize {
+        self.vars.len()
+    }
+
+    pub fn num_rows(&self) -> usize {
+        self.rows.len()
+    }
+
+    /// Add a row; a name used twice gets a numeric suffix so every row stays readable.
+    pub fn row(&mut self, name: &str, terms: &[(i64, usize)], sense: Sense, rhs: i64) {
+        let mut merged: BTreeMap<usize, i64> = BTreeMap::new();
+        for &(c, v) in terms {
+            *merged.entry(v).or_insert(0) += c;
+        }
+        let terms: Vec<(i64, usize)> = merged.into_iter().filter(|(_, c)| *c != 0).map(|(v, c)| (c, v)).collect();
+        if terms.is_empty() {
+            return;
+        }
+        let base = ident(name);
+        let count = self.row_names.entry(base.clone()).or_insert(0);
+        *count += 1;
+        let name = if *count == 1 { base } else { format!("{}_{}", base, count) };
+        self.rows.push((name, terms, sense, rhs));
+    }
+
+    pub fn minimise(&mut self, v: usize, weight: i64) {
+        *self.objective.entry(v).or_insert(0) += weight;
+    }
+
+    pub fn to_lp(&self) -> String {
+        let mut out = String::new();
+        out.push_str("min:");
+        for (&v, &c) in &self.objective {
+            if c != 0 {
+                write!(out, " {} {} {}", if c < 0 { "-" } else { "+" }, c.abs(), self.vars[v].0).unwrap();
+            }
+        }
+        out.push_str(";\n");
+        for (name, terms, sense, rhs) in &self.rows {
+            write!(out, "{}:", name).unwrap();
+            for &(c, v) in terms {
+                write!(out, " {} {} {}", if c < 0 { "-" } else { "+" }, c.abs(), self.vars[v].0).unwrap();
+            }
+            let op = match sense {
+                Sense::Le => "<=",
+                Sense::Ge => ">=",
+                Sense::Eq => "=",
+            };
+            writeln!(out, " {} {};", op, rhs).unwrap();
+        }
+        for (name, lo, hi) in &self.vars {
+            writeln!(out, "{} <= {} <= {};", lo, name, hi).unwrap();
+        }
+        for chunk in self.vars.chunks(16) {
+            let names: Vec<&str> = chunk.iter().map(|v| v.0.as_str()).collect();
+            writeln!(out, "int {};", names.join(", ")).unwrap();
+        }
+        out
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn writes_bounded_integer_model() {
+        let mut m = Model::new();
+        let x = m.var("x.a", 0, 3);
+        let y = m.bin("y");
+        m.row("c", &[(1, x), (-2, y), (1, x)], Sense::Ge, -1);
+        m.row("c", &[(1, y)], Sense::Le, 1);
+        m.minimise(x, 5);
+        let text = m.to_lp();
+        assert!(text.contains("min: + 5 x_a;"));
+        assert!(text.contains("c: + 2 x_a - 2 y >= -1;"));
+        assert!(text.contains("c_2: + 1 y <= 1;"));
+        assert!(text.contains("0 <= x_a <= 3;"));
+        assert!(text.contains("int x_a, y;"));
+    }
+}

@@ -1,0 +1,666 @@
+// ============================================================================
+// route.rs  --  routing model on the cell's grid graph
+// ============================================================================
+
+use crate::error::{Error, Result};
+use crate::geom::Rect;
+use crate::lp::{Model, Sense};
+use crate::place::{Placement, Problem};
+use crate::stack::Stack;
+use std::collections::{BTreeMap, BTreeSet, VecDeque};
+
+/// Layers of the grid's nodes.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum NodeLayer {
+    Metal1,
+    Metal2,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum EdgeKind {
+    Metal1,
+    Metal2,
+    Via1,
+}
+
+/// A source or drain region, or a gate, that a net must reach.
+#[derive(Debug, Clone)]
+pub struct Terminal {
+    pub net: String,
+    pub x: i64,
+    /// candidate rows of its contact; a gate has exactly one
+    pub rows: Vec<usize>,
+    pub gate: bool,
+    pub pmos: bool,
+    pub name: String,
+}
+
+#[derive(Debug, Clone)]
+pub struct Grid {
+    pub xs: Vec<i64>,
+    pub rows: Vec<i64>,
+    /// indices into xs that lie on a Metal2 track
+    pub tracks: Vec<usize>,
+    pub width: i64,
+    pub terminals: Vec<Terminal>,
+    /// nodes held by a supply strap: (x index, row, net)
+    pub fixed: Vec<(usize, usize, String)>,
+}
+
+/// The drawn extent of a node's metal for each use, as half sizes (x, y).
+#[derive(Debug, Clone, Copy)]
+pub struct Footprints {
+    pub wire: (i64, i64),
+    pub contact_pad: (i64, i64),
+    pub via_pad_m1: (i64, i64),
+    pub via_pad_m2: (i64, i64),
+    pub m2_wire: (i64, i64),
+    pub via: i64,
+}
+
+impl Footprints {
+    pub fn new(stack: &Stack, rules: &crate::rules::Rules) -> Result<Footprints> {
+        let c1 = rules.nm("M1.c1")?;
+        let v1c = rules.nm("V1.c")?;
+        let v1c1 = rules.nm("V1.c1")?;
+        let m2c = rules.nm("M2.c")?;
+        let m2c1 = rules.nm("M2.c1")?;
+        let half = |v: i64| (v + 1) / 2;
+        Ok(Footprints {
+            wire: (stack.m1_width / 2, stack.m1_width / 2),
+            contact_pad: (stack.contact / 2 + c1, stack.m1_width / 2),
+            via_pad_m1: (stack.via / 2 + v1c1, half(stack.via + 2 * v1c).max(stack.m1_width / 2)),
+            via_pad_m2: (half(stack.via + 2 * m2c).max(stack.m2_width / 2), stack.via / 2 + m2c1),
+            m2_wire: (stack.m2_width / 2, stack.m2_width / 2),
+            via: stack.via,
+        })
+    }
+}
+
+fn rect_at(x: i64, y: i64, half: (i64, i64)) -> Rect {
+    Rect::new(x - half.0, y - half.1, x + half.0, y + half.1)
+}
+
+/// Diffusion and gate terminals of a placement.
+pub fn terminals(problem: &Problem, stack: &Stack, placement: &Placement) -> Vec<Terminal> {
+    let cols = &placement.columns;
+    let mut out = Vec::new();
+    for (k, c) in cols.iter().enumerate() {
+        let gate = [c.nmos, c.pmos].into_iter().flatten().next().map(|(d, _)| problem.devices[d].gate.clone());
+        if let Some(net) = gate {
+            let row = stack.pad_rows[c.pad_high as usize];
+            out.push(Terminal { net, x: c.x, rows: vec![row], gate: true, pmos: false, name: format!("gate_k{}", k) });
+        }
+    }
+    for s in 0..2 {
+        let pmos = s == 1;
+        let pick = |k: usize| if pmos { cols[k].pmos } else { cols[k].nmos };
+        for k in 0..cols.len() {
+            let Some((d, f)) = pick(k) else { continue };
+            let dev = &problem.devices[d];
+            let (left, right) = dev.ends(f);
+            let shared_left = k > 0 && placement.shared[k - 1][s];
+            let shared_right = k + 1 < cols.len() && placement.shared[k][s];
+            if !shared_left {
+                out.push(Terminal {
+                    net: left.to_string(),
+                    x: cols[k].x - stack.end_contact,
+                    rows: stack.contact_rows(pmos, dev.width),
+                    gate: false,
+                    pmos,
+                    name: format!("{}_k{}_left", if pmos { "P" } else { "N" }, k),
+                });
+            }
+            if shared_right {
+                let other = &problem.devices[pick(k + 1).unwrap().0];
+                out.push(Terminal {
+                    net: right.to_string(),
+                    x: (cols[k].x + cols[k + 1].x) / 2,
+                    rows: stack.contact_rows(pmos, dev.width.min(other.width)),
+                    gate: false,
+                    pmos,
+                    name: format!("{}_k{}_shared", if pmos { "P" } else { "N" }, k),
+                });
+            } else {
+                out.push(Terminal {
+                    net: right.to_string(),
+                    x: cols[k].x + stack.end_contact,
+                    rows: stack.contact_rows(pmos, dev.width),
+                    gate: false,
+                    pmos,
+                    name: format!("{}_k{}_right", if pmos { "P" } else { "N" }, k),
+                });
+            }
+        }
+    }
+    // a diffusion terminal whose net is seen nowhere else needs no contact
+    let mut count: BTreeMap<String, usize> = BTreeMap::new();
+    for t in &out {
+        *count.entry(t.net.clone()).or_insert(0) += 1;
+    }
+    out.retain(|t| {
+        t.gate || Problem::is_supply(&t.net) || count[&t.net] > 1 || problem.ports.contains(&t.net)
+    });
+    out
+}
+
+impl Grid {
+    pub fn new(problem: &Problem, stack: &Stack, placement: &Placement, track_pitch: i64, track_offset: i64) -> Result<Grid> {
+        let terminals = terminals(problem, stack, placement);
+        let width = placement.width;
+        let mut xs: BTreeSet<i64> = terminals.iter().map(|t| t.x).collect();
+        for c in &placement.columns {
+            xs.insert(c.x);
+        }
+        // Metal2 tracks strictly inside the cell: the edge tracks are shared with the neighbour
+        let mut track_x = BTreeSet::new();
+        let mut x = track_offset;
+        while x < width {
+            if x > 0 {
+                track_x.insert(x);
+                xs.insert(x);
+            }
+            x += track_pitch;
+        }
+        let xs: Vec<i64> = xs.into_iter().collect();
+        let tracks = xs.iter().enumerate().filter(|(_, x)| track_x.contains(x)).map(|(i, _)| i).collect();
+        let index = |x: i64| xs.binary_search(&x).unwrap();
+        let last = stack.rows.len() - 1;
+        let mut fixed = Vec::new();
+        for t in terminals.iter().filter(|t| Problem::is_supply(&t.net)) {
+            let row = if t.net == "VSS" { 0 } else { last };
+            if !t.rows.contains(&row) {
+                return Err(Error::new(format!(
+                    "{}: supply contact of {} does not fit on the row next to its rail",
+                    problem.cell, t.name
+                )));
+            }
+            fixed.push((index(t.x), row, t.net.clone()));
+        }
+        for t in &terminals {
+            if t.rows.is_empty() {
+                return Err(Error::new(format!("{}: no contact row fits terminal {}", problem.cell, t.name)));
+            }
+        }
+        Ok(Grid { xs, rows: stack.rows.clone(), tracks, width, terminals, fixed })
+    }
+}
+
+/// What the routing model decided for one net.
+#[derive(Debug, Clone, Default)]
+pub struct NetRoute {
+    pub m1_edges: Vec<((usize, usize), (usize, usize))>,
+    pub m2_edges: Vec<((usize, usize), (usize, usize))>,
+    pub vias: Vec<(usize, usize)>,
+    pub contacts: Vec<(usize, usize)>,
+    pub access: Vec<(usize, usize)>,
+    pub m1_nodes: Vec<(usize, usize)>,
+}
+
+#[derive(Debug, Clone)]
+pub struct Routing {
+    pub nets: BTreeMap<String, NetRoute>,
+}
+
+struct Builder<'a> {
+    grid: &'a Grid,
+    m: Model,
+    nets: Vec<String>,
+    /// node occupancy: (layer, x index, row, net index) -> variable
+    occ: BTreeMap<(NodeLayer, usize, usize, usize), usize>,
+}
+
+fn node_name(layer: NodeLayer, x: usize, r: usize) -> String {
+    format!("{}_x{}_r{}", if layer == NodeLayer::Metal1 { "m1" } else { "m2" }, x, r)
+}
+
+/// Write the routing model of a placed cell.
+pub fn model(problem: &Problem, grid: &Grid, fp: &Footprints, spaces: (i64, i64, i64)) -> Result<(Model, Vec<String>)> {
+    let (m1_space, m2_space, via_space) = spaces;
+    let signal: BTreeSet<String> = grid.terminals.iter().map(|t| t.net.clone()).filter(|n| !Problem::is_supply(n)).collect();
+    let mut nets: Vec<String> = signal.into_iter().collect();
+    let supplies: Vec<String> = ["VSS", "VDD"].iter().map(|s| s.to_string()).collect();
+    nets.extend(supplies.iter().cloned());
+    let mut b = Builder { grid, m: Model::new(), nets: nets.clone(), occ: BTreeMap::new() };
+    let nx = grid.xs.len();
+    let nr = grid.rows.len();
+    let is_track: BTreeSet<usize> = grid.tracks.iter().copied().collect();
+    let fixed: BTreeMap<(usize, usize), usize> = grid
+        .fixed
+        .iter()
+        .map(|(x, r, n)| ((*x, *r), nets.iter().position(|m| m == n).unwrap()))
+        .collect();
+
+    // node occupancy
+    for x in 0..nx {
+        for r in 0..nr {
+            let mut one = Vec::new();
+            for (n, net) in nets.iter().enumerate() {
+                let supply = Problem::is_supply(net);
+                if supply && fixed.get(&(x, r)) != Some(&n) {
+                    continue;
+                }
+                let v = b.m.bin(&format!("occ_{}_{}", node_name(NodeLayer::Metal1, x, r), net));
+                if supply {
+                    b.m.row(&format!("strap_{}_{}", net, node_name(NodeLayer::Metal1, x, r)), &[(1, v)], Sense::Eq, 1);
+                }
+                b.occ.insert((NodeLayer::Metal1, x, r, n), v);
+                one.push((1, v));
+            }
+            b.m.row(&format!("one_net_{}", node_name(NodeLayer::Metal1, x, r)), &one, Sense::Le, 1);
+            if is_track.contains(&x) {
+                let mut one = Vec::new();
+                for (n, net) in nets.iter().enumerate().filter(|(_, net)| !Problem::is_supply(net)) {
+                    let v = b.m.bin(&format!("occ_{}_{}", node_name(NodeLayer::Metal2, x, r), net));
+                    b.occ.insert((NodeLayer::Metal2, x, r, n), v);
+                    one.push((1, v));
+                }
+                b.m.row(&format!("one_net_{}", node_name(NodeLayer::Metal2, x, r)), &one, Sense::Le, 1);
+            }
+        }
+    }
+
+    // edges of the grid graph
+    #[derive(Clone, Copy)]
+    struct Edge {
+        kind: EdgeKind,
+        a: (NodeLayer, usize, usize),
+        b: (NodeLayer, usize, usize),
+    }
+    let mut edges = Vec::new();
+    for r in 0..nr {
+        for x in 0..nx {
+            if x + 1 < nx {
+                edges.push(Edge { kind: EdgeKind::Metal1, a: (NodeLayer::Metal1, x, r), b: (NodeLayer::Metal1, x + 1, r) });
+            }
+            if r + 1 < nr {
+                edges.push(Edge { kind: EdgeKind::Metal1, a: (NodeLayer::Metal1, x, r), b: (NodeLayer::Metal1, x, r + 1) });
+            }
+            if is_track.contains(&x) {
+                edges.push(Edge { kind: EdgeKind::Via1, a: (NodeLayer::Metal1, x, r), b: (NodeLayer::Metal2, x, r) });
+                if r + 1 < nr {
+                    edges.push(Edge { kind: EdgeKind::Metal2, a: (NodeLayer::Metal2, x, r), b: (NodeLayer::Metal2, x, r + 1) });
+                }
+                if let Some(&next) = grid.tracks.iter().find(|&&t| t > x) {
+                    edges.push(Edge { kind: EdgeKind::Metal2, a: (NodeLayer::Metal2, x, r), b: (NodeLayer::Metal2, next, r) });
+                }
+            }
+        }
+    }
+
+    // per net: edge use, flows from the first terminal to every other and to two access points
+    let ports: BTreeSet<&String> = problem.ports.iter().filter(|p| !Problem::is_supply(p)).collect();
+    let mut via_use: BTreeMap<(usize, usize), Vec<(i64, usize)>> = BTreeMap::new();
+    let mut pad_use: BTreeMap<(usize, usize), Vec<(usize, usize)>> = BTreeMap::new(); // node -> (net, var)
+    let mut via_pad_use: BTreeMap<(usize, usize), Vec<(usize, usize)>> = BTreeMap::new();
+    let mut m2_pad_use: BTreeMap<(usize, usize), Vec<(usize, usize)>> = BTreeMap::new();
+    let mut incident: BTreeMap<(NodeLayer, usize, usize, usize), Vec<usize>> = BTreeMap::new();
+    for (n, net) in nets.iter().enumerate() {
+        if Problem::is_supply(net) {
+            continue;
+        }
+        let terms: Vec<&Terminal> = grid.terminals.iter().filter(|t| &t.net == net).collect();
+        let is_port = ports.contains(net);
+        if terms.len() < 2 && !is_port {
+            continue;
+        }
+        let mut use_var = Vec::new();
+        for (e, edge) in edges.iter().enumerate() {
+            let (Some(&oa), Some(&ob)) = (
+                b.occ.get(&(edge.a.0, edge.a.1, edge.a.2, n)),
+                b.occ.get(&(edge.b.0, edge.b.1, edge.b.2, n)),
+            ) else {
+                use_var.push(None);
+                continue;
+            };
+            let u = b.m.bin(&format!("use_{}_{}_{}_{}", net, e, node_name(edge.a.0, edge.a.1, edge.a.2), node_name(edge.b.0, edge.b.1, edge.b.2)));
+            b.m.row(&format!("use_ends_a_{}_{}", net, e), &[(1, u), (-1, oa)], Sense::Le, 0);
+            b.m.row(&format!("use_ends_b_{}_{}", net, e), &[(1, u), (-1, ob)], Sense::Le, 0);
+            incident.entry((edge.a.0, edge.a.1, edge.a.2, n)).or_default().push(u);
+            incident.entry((edge.b.0, edge.b.1, edge.b.2, n)).or_default().push(u);
+            if edge.kind == EdgeKind::Via1 {
+                via_use.entry((edge.a.1, edge.a.2)).or_default().push((1, u));
+                via_pad_use.entry((edge.a.1, edge.a.2)).or_default().push((n, u));
+                m2_pad_use.entry((edge.a.1, edge.a.2)).or_default().push((n, u));
+            }
+            use_var.push(Some(u));
+        }
+
+        // contacts of each terminal
+        let mut term_contacts: Vec<Vec<(usize, usize)>> = Vec::new(); // (node x/r packed, var)
+        for (ti, t) in terms.iter().enumerate() {
+            let x = grid.xs.binary_search(&t.x).map_err(|_| Error::new("terminal off the grid"))?;
+            let mut cands = Vec::new();
+            for &r in &t.rows {
+                let Some(&o) = b.occ.get(&(NodeLayer::Metal1, x, r, n)) else { continue };
+                let c = b.m.bin(&format!("contact_{}_{}_r{}", net, t.name, r));
+                b.m.row(&format!("contact_on_net_{}_{}_r{}", net, t.name, r), &[(1, c), (-1, o)], Sense::Le, 0);
+                pad_use.entry((x, r)).or_default().push((n, c));
+                incident.entry((NodeLayer::Metal1, x, r, n)).or_default().push(c);
+                cands.push((x * 1000 + r, c));
+            }
+            if cands.is_empty() {
+                return Err(Error::new(format!("{}: terminal {} of {} has no free contact row", problem.cell, t.name, net)));
+            }
+            let t_one: Vec<(i64, usize)> = cands.iter().map(|&(_, c)| (1, c)).collect();
+            if t.gate {
+                b.m.row(&format!("gate_contact_{}_{}", net, t.name), &t_one, Sense::Eq, 1);
+            } else {
+                b.m.row(&format!("diff_contact_{}_{}", net, t.name), &t_one, Sense::Ge, 1);
+            }
+            term_contacts.push(cands);
+        }
+
+        // access points on Metal2 tracks for pins
+        let mut access: Vec<Vec<(usize, usize, usize)>> = Vec::new(); // per commodity: (x, r, var)
+        if is_port {
+            for a in 0..2 {
+                let mut list = Vec::new();
+                for &x in &grid.tracks {
+                    for r in 0..nr {
+                        if let Some(&o) = b.occ.get(&(NodeLayer::Metal1, x, r, n)) {
+                            let v = b.m.bin(&format!("access{}_{}_{}", a, net, node_name(NodeLayer::Metal1, x, r)));
+                            b.m.row(&format!("access_on_net{}_{}_x{}_r{}", a, net, x, r), &[(1, v), (-1, o)], Sense::Le, 0);
+                            list.push((x, r, v));
+                            via_pad_use.entry((x, r)).or_default().push((n, v));
+                        }
+                    }
+                }
+                let one: Vec<(i64, usize)> = list.iter().map(|&(_, _, v)| (1, v)).collect();
+                b.m.row(&format!("access_point{}_{}", a, net), &one, Sense::Eq, 1);
+                access.push(list);
+            }
+            for &x in &grid.tracks {
+                let mut t = Vec::new();
+                for list in &access {
+                    for &(ax, _, v) in list {
+                        if ax == x {
+                            t.push((1, v));
+                        }
+                    }
+                }
+                b.m.row(&format!("access_two_tracks_{}_x{}", net, x), &t, Sense::Le, 1);
+            }
+        }
+
+        // commodities: terminal 0 to each other terminal and to each access point
+        let mut sinks: Vec<(String, Vec<(usize, usize, usize)>)> = Vec::new();
+        for (ti, cands) in term_contacts.iter().enumerate().skip(1) {
+            sinks.push((format!("t{}", ti), cands.iter().map(|&(p, c)| (p / 1000, p % 1000, c)).collect()));
+        }
+        for (a, list) in access.iter().enumerate() {
+            sinks.push((format!("a{}", a), list.clone()));
+        }
+        let source: Vec<(usize, usize, usize)> = term_contacts[0].iter().map(|&(p, c)| (p / 1000, p % 1000, c)).collect();
+        let mut carried: Vec<Vec<(i64, usize)>> = vec![Vec::new(); edges.len()];
+        for (cname, sink) in &sinks {
+            // flow variables on both directions of every used edge
+            let mut balance: BTreeMap<(NodeLayer, usize, usize), Vec<(i64, usize)>> = BTreeMap::new();
+            let mut inflow: BTreeMap<(NodeLayer, usize, usize), Vec<(i64, usize)>> = BTreeMap::new();
+            for (e, edge) in edges.iter().enumerate() {
+                let Some(u) = use_var[e] else { continue };
+                for dir in 0..2 {
+                    let f = b.m.bin(&format!("flow_{}_{}_{}_{}", net, cname, e, dir));
+                    b.m.row(&format!("flow_on_use_{}_{}_{}_{}", net, cname, e, dir), &[(1, f), (-1, u)], Sense::Le, 0);
+                    let (from, to) = if dir == 0 { (edge.a, edge.b) } else { (edge.b, edge.a) };
+                    balance.entry(from).or_default().push((1, f));
+                    balance.entry(to).or_default().push((-1, f));
+                    inflow.entry(to).or_default().push((1, f));
+                    carried[e].push((-1, f));
+                }
+            }
+            // the source terminal injects through its chosen contact, the sink takes out
+            let mut injected = Vec::new();
+            for &(x, r, c) in &source {
+                let s = b.m.bin(&format!("inject_{}_{}_x{}_r{}", net, cname, x, r));
+                b.m.row(&format!("inject_on_contact_{}_{}_x{}_r{}", net, cname, x, r), &[(1, s), (-1, c)], Sense::Le, 0);
+                balance.entry((NodeLayer::Metal1, x, r)).or_default().push((-1, s));
+                injected.push((1, s));
+            }
+            b.m.row(&format!("inject_one_{}_{}", net, cname), &injected, Sense::Eq, 1);
+            let mut taken = Vec::new();
+            for &(x, r, c) in sink {
+                let s = b.m.bin(&format!("take_{}_{}_x{}_r{}", net, cname, x, r));
+                b.m.row(&format!("take_on_contact_{}_{}_x{}_r{}", net, cname, x, r), &[(1, s), (-1, c)], Sense::Le, 0);
+                balance.entry((NodeLayer::Metal1, x, r)).or_default().push((1, s));
+                taken.push((1, s));
+            }
+            b.m.row(&format!("take_one_{}_{}", net, cname), &taken, Sense::Eq, 1);
+            for ((layer, x, r), terms) in balance {
+                b.m.row(&format!("conserve_{}_{}_{}", net, cname, node_name(layer, x, r)), &terms, Sense::Eq, 0);
+            }
+            // each commodity enters a node once, so no loop hangs on its path
+            for ((layer, x, r), terms) in inflow {
+                b.m.row(&format!("simple_path_{}_{}_{}", net, cname, node_name(layer, x, r)), &terms, Sense::Le, 1);
+            }
+        }
+        // metal is drawn only where some commodity flows
+        for (e, terms) in carried.into_iter().enumerate() {
+            if let Some(u) = use_var[e] {
+                let mut t = terms;
+                t.push((1, u));
+                b.m.row(&format!("use_carries_flow_{}_{}", net, e), &t, Sense::Le, 0);
+            }
+        }
+    }
+
+    // no metal of a net where nothing of it passes
+    for ((layer, x, r, n), v) in b.occ.clone() {
+        if Problem::is_supply(&nets[n]) {
+            continue;
+        }
+        let mut t = vec![(1, v)];
+        for &u in incident.get(&(layer, x, r, n)).map(|v| v.as_slice()).unwrap_or(&[]) {
+            t.push((-1, u));
+        }
+        b.m.row(&format!("occupied_only_if_used_{}_{}", nets[n], node_name(layer, x, r)), &t, Sense::Le, 0);
+    }
+
+    // spacing between nodes of different nets, by drawn footprints
+    let m1_rect = |x: usize, r: usize, half: (i64, i64)| rect_at(grid.xs[x], grid.rows[r], half);
+    let nets_at = |b: &Builder, layer: NodeLayer, x: usize, r: usize| -> Vec<(usize, usize)> {
+        (0..nets.len()).filter_map(|n| b.occ.get(&(layer, x, r, n)).map(|&v| (n, v))).collect()
+    };
+    let mut features: BTreeMap<(usize, usize), Vec<(usize, usize, (i64, i64))>> = BTreeMap::new();
+    for (&(x, r), list) in &pad_use {
+        for &(n, v) in list {
+            features.entry((x, r)).or_default().push((n, v, fp.contact_pad));
+        }
+    }
+    for (&(x, r), list) in &via_pad_use {
+        for &(n, v) in list {
+            features.entry((x, r)).or_default().push((n, v, fp.via_pad_m1));
+        }
+    }
+    for (&(x, r), &n) in &fixed {
+        let v = b.occ[&(NodeLayer::Metal1, x, r, n)];
+        features.entry((x, r)).or_default().push((n, v, fp.contact_pad));
+    }
+    let reach = 2000;
+    for xa in 0..nx {
+        for ra in 0..nr {
+            // the node's own metal: its wire footprint for every net, and its pads
+            let mut own: Vec<(usize, usize, (i64, i64), &str)> =
+                nets_at(&b, NodeLayer::Metal1, xa, ra).into_iter().map(|(n, v)| (n, v, fp.wire, "M1_b")).collect();
+            for &(n, v, half) in features.get(&(xa, ra)).map(|v| v.as_slice()).unwrap_or(&[]) {
+                own.push((n, v, half, "M1_b_pad"));
+            }
+            for xb in 0..nx {
+                if (grid.xs[xa] - grid.xs[xb]).abs() > reach {
+                    continue;
+                }
+                for rb in ra.saturating_sub(2)..(ra + 3).min(nr) {
+                    if (xa, ra) == (xb, rb) {
+                        continue;
+                    }
+                    let base_b = m1_rect(xb, rb, fp.wire);
+                    let others = nets_at(&b, NodeLayer::Metal1, xb, rb);
+                    let pads_b = features.get(&(xb, rb)).cloned().unwrap_or_default();
+                    for &(n, va, half, tag) in &own {
+                        let ra_rect = m1_rect(xa, ra, half);
+                        let a_name = node_name(NodeLayer::Metal1, xa, ra);
+                        let b_name = node_name(NodeLayer::Metal1, xb, rb);
+                        if ra_rect.distance(&base_b) < m1_space as f64 {
+                            // wire against wire is one row a pair
+                            if tag == "M1_b" && (xa, ra) > (xb, rb) {
+                                continue;
+                            }
+                            let mut t = vec![(1, va)];
+                            t.extend(others.iter().filter(|(m, _)| *m != n).map(|&(_, w)| (1, w)));
+                            if t.len() > 1 {
+                                b.m.row(&format!("{}_{}_{}", tag, a_name, b_name), &t, Sense::Le, 1);
+                            }
+                        } else {
+                            for &(m, vb, half_b) in &pads_b {
+                                if m != n && ra_rect.distance(&m1_rect(xb, rb, half_b)) < m1_space as f64 {
+                                    b.m.row(&format!("{}_{}_{}", tag, a_name, b_name), &[(1, va), (1, vb)], Sense::Le, 1);
+                                }
+                            }
+                        }
+                    }
+                }
+            }
+        }
+    }
+    // Metal2 nodes and via pads
+    for &xa in &grid.tracks {
+        for ra in 0..nr {
+            for &xb in &grid.tracks {
+                for rb in 0..nr {
+                    if (xa, ra) == (xb, rb) {
+                        continue;
+                    }
+                    let base_b = rect_at(grid.xs[xb], grid.rows[rb], fp.m2_wire);
+                    let nb = nets_at(&b, NodeLayer::Metal2, xb, rb);
+                    if (xa, ra) < (xb, rb) && rect_at(grid.xs[xa], grid.rows[ra], fp.m2_wire).distance(&base_b) < m2_space as f64 {
+                        for (n, va) in nets_at(&b, NodeLayer::Metal2, xa, ra) {
+                            let mut t = vec![(1, va)];
+                            t.extend(nb.iter().filter(|(m, _)| *m != n).map(|&(_, v)| (1, v)));
+                            if t.len() > 1 {
+                                b.m.row(&format!("M2_b_{}_{}", node_name(NodeLayer::Metal2, xa, ra), node_name(NodeLayer::Metal2, xb, rb)), &t, Sense::Le, 1);
+                            }
+                        }
+                    }
+                    if let Some(list) = m2_pad_use.get(&(xa, ra)) {
+                        if rect_at(grid.xs[xa], grid.rows[ra], fp.via_pad_m2).distance(&base_b) < m2_space as f64 {
+                            for &(n, v) in list {
+                                let mut t = vec![(1, v)];
+                                t.extend(nb.iter().filter(|(m, _)| *m != n).map(|&(_, w)| (1, w)));
+                                if t.len() > 1 {
+                                    b.m.row(&format!("M2_b_via_{}_{}", node_name(NodeLayer::Metal2, xa, ra), node_name(NodeLayer::Metal2, xb, rb)), &t, Sense::Le, 1);
+                                }
+                            }
+                        }
+                    }
+                    // vias of any nets keep V1.b
+                    let via = grid_via_rect(grid, xa, ra, fp);
+                    if (xa, ra) < (xb, rb) && via.distance(&grid_via_rect(grid, xb, rb, fp)) < via_space as f64 {
+                        let mut t = via_use.get(&(xa, ra)).cloned().unwrap_or_default();
+                        t.extend(via_use.get(&(xb, rb)).cloned().unwrap_or_default());
+                        if t.len() > 1 {
+                            b.m.row(&format!("V1_b_{}_{}", node_name(NodeLayer::Metal1, xa, ra), node_name(NodeLayer::Metal1, xb, rb)), &t, Sense::Le, 1);
+                        }
+                    }
+                }
+            }
+        }
+    }
+    Ok((b.m, nets))
+}
+
+fn grid_via_rect(grid: &Grid, x: usize, r: usize, fp: &Footprints) -> Rect {
+    rect_at(grid.xs[x], grid.rows[r], (fp.via / 2, fp.via / 2))
+}
+
+/// Read the routing model's assignment; metal not joined to a terminal is dropped.
+pub fn decode(grid: &Grid, m: &Model, nets: &[String], values: &BTreeMap<String, i64>) -> Result<Routing> {
+    let on = |name: String| -> bool {
+        let key = m.get(&name).map(|v| m.name(v).to_string());
+        key.and_then(|k| values.get(&k).copied()).unwrap_or(0) == 1
+    };
+    let mut out = BTreeMap::new();
+    let nx = grid.xs.len();
+    let nr = grid.rows.len();
+    let is_track: BTreeSet<usize> = grid.tracks.iter().copied().collect();
+    for net in nets.iter().filter(|n| !Problem::is_supply(n)) {
+        let mut route = NetRoute::default();
+        for t in grid.terminals.iter().filter(|t| &t.net == net) {
+            let x = grid.xs.binary_search(&t.x).unwrap();
+            for &r in &t.rows {
+                if on(format!("contact_{}_{}_r{}", net, t.name, r)) {
+                    route.contacts.push((x, r));
+                }
+            }
+        }
+        // edges by name prefix scan
+        for v in 0..m.num_vars() {
+            let name = m.name(v);
+            let prefix = format!("use_{}_", crate::lp::ident(net));
+            if !name.starts_with(&prefix) || values.get(name).copied().unwrap_or(0) != 1 {
+                continue;
+            }
+            let rest = &name[prefix.len()..];
+            let parts: Vec<&str> = rest.split('_').collect();
+            // e, la, xa, ra, lb, xb, rb
+            if parts.len() != 7 {
+                return Err(Error::new(format!("routing solution: cannot read edge {}", name)));
+            }
+            let num = |s: &str, p: char| -> Result<usize> {
+                s.strip_prefix(p).and_then(|v| v.parse().ok()).ok_or_else(|| Error::new(format!("routing solution: cannot read {}", name)))
+            };
+            let a = (parts[1], num(parts[2], 'x')?, num(parts[3], 'r')?);
+            let bnode = (parts[4], num(parts[5], 'x')?, num(parts[6], 'r')?);
+            match (a.0, bnode.0) {
+                ("m1", "m1") => route.m1_edges.push(((a.1, a.2), (bnode.1, bnode.2))),
+                ("m2", "m2") => route.m2_edges.push(((a.1, a.2), (bnode.1, bnode.2))),
+                ("m1", "m2") => route.vias.push((a.1, a.2)),
+                _ => return Err(Error::new(format!("routing solution: unknown edge {}", name))),
+            }
+        }
+        for a in 0..2 {
+            for &x in &grid.tracks {
+                for r in 0..nr {
+                    if on(format!("access{}_{}_{}", a, net, node_name(NodeLayer::Metal1, x, r))) {
+                        route.access.push((x, r));
+                    }
+                }
+            }
+        }
+        prune(&mut route, nx, nr, &is_track);
+        out.insert(net.clone(), route);
+    }
+    Ok(Routing { nets: out })
+}
+
+/// Keep only the metal joined to the net's contacts.
+fn prune(route: &mut NetRoute, _nx: usize, _nr: usize, _tracks: &BTreeSet<usize>) {
+    type Node = (u8, usize, usize);
+    let mut adj: BTreeMap<Node, Vec<Node>> = BTreeMap::new();
+    for &(a, b) in &route.m1_edges {
+        adj.entry((1, a.0, a.1)).or_default().push((1, b.0, b.1));
+        adj.entry((1, b.0, b.1)).or_default().push((1, a.0, a.1));
+    }
+    for &(a, b) in &route.m2_edges {
+        adj.entry((2, a.0, a.1)).or_default().push((2, b.0, b.1));
+        adj.entry((2, b.0, b.1)).or_default().push((2, a.0, a.1));
+    }
+    for &v in &route.vias {
+        adj.entry((1, v.0, v.1)).or_default().push((2, v.0, v.1));
+        adj.entry((2, v.0, v.1)).or_default().push((1, v.0, v.1));
+    }
+    let mut seen: BTreeSet<Node> = BTreeSet::new();
+    let mut queue: VecDeque<Node> = route.contacts.iter().map(|&(x, r)| (1u8, x, r)).collect();
+    while let Some(n) = queue.pop_front() {
+        if !seen.insert(n) {
+            continue;
+        }
+        for &m in adj.get(&n).map(|v| v.as_slice()).unwrap_or(&[]) {
+            queue.push_back(m);
+        }
+    }
+    route.m1_edges.retain(|(a, _)| seen.contains(&(1, a.0, a.1)));
+    route.m2_edges.retain(|(a, _)| seen.contains(&(2, a.0, a.1)));
+    route.vias.retain(|v| seen.contains(&(1, v.0, v.1)));
+    route.access.retain(|v| seen.contains(&(1, v.0, v.1)));
+    route.m1_nodes = seen.iter().filter(|n| n.0 == 1).map(|n| (n.1, n.2)).collect();
+}

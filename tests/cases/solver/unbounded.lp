@@ -1,0 +1,4 @@
+min: x + y;
+reach: x + y >= 1;
+0 <= x <= 10;
+int x, y;
