@@ -87,10 +87,11 @@ pub fn draw(
     }
 
     // gate lines, poly pads and their contacts
-    for col in cols {
+    for (k, col) in cols.iter().enumerate() {
         let mut y0 = i64::MAX;
         let mut y1 = i64::MIN;
-        let pad_y = stack.pad_y(col.pad_high);
+        let pad_row = *routing.pad_rows.get(&k).ok_or_else(|| Error::new(format!("no pad row for column {}", k)))?;
+        let pad_y = stack.rows[pad_row];
         let mut gate = None;
         for (d, pmos) in [(col.nmos, false), (col.pmos, true)] {
             let Some((d, _)) = d else { continue };

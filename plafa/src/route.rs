@@ -45,6 +45,8 @@ pub struct Grid {
     pub terminals: Vec<Terminal>,
     /// nodes held by a supply strap: (x index, row, net)
     pub fixed: Vec<(usize, usize, String)>,
+    /// neighbouring gate columns too close for pads in one row
+    pub narrow: Vec<(usize, usize)>,
 }
 
 /// The drawn extent of a node's metal for each use, as half sizes (x, y).
@@ -88,8 +90,9 @@ pub fn terminals(problem: &Problem, stack: &Stack, placement: &Placement) -> Vec
     for (k, c) in cols.iter().enumerate() {
         let gate = [c.nmos, c.pmos].into_iter().flatten().next().map(|(d, _)| problem.devices[d].gate.clone());
         if let Some(net) = gate {
-            let row = stack.pad_rows[c.pad_high as usize];
-            out.push(Terminal { net, x: c.x, rows: vec![row], gate: true, pmos: false, name: format!("gate_k{}", k) });
+            // the routing model picks the pad row within what the column pitches allow
+            let rows = stack.pad_rows.to_vec();
+            out.push(Terminal { net, x: c.x, rows, gate: true, pmos: false, name: format!("gate_k{}", k) });
         }
     }
     for s in 0..2 {
@@ -182,7 +185,12 @@ impl Grid {
                 return Err(Error::new(format!("{}: no contact row fits terminal {}", problem.cell, t.name)));
             }
         }
-        Ok(Grid { xs, rows: stack.rows.clone(), tracks, width, terminals, fixed })
+        let cols = &placement.columns;
+        let narrow = (0..cols.len().saturating_sub(1))
+            .filter(|&k| cols[k + 1].x - cols[k].x < stack.gap(crate::stack::Gap::PadSameRow))
+            .map(|k| (k, k + 1))
+            .collect();
+        Ok(Grid { xs, rows: stack.rows.clone(), tracks, width, terminals, fixed, narrow })
     }
 }
 
@@ -200,6 +208,8 @@ pub struct NetRoute {
 #[derive(Debug, Clone)]
 pub struct Routing {
     pub nets: BTreeMap<String, NetRoute>,
+    /// chosen pad row of each gate column
+    pub pad_rows: BTreeMap<usize, usize>,
 }
 
 struct Builder<'a> {
@@ -295,6 +305,7 @@ pub fn model(problem: &Problem, grid: &Grid, fp: &Footprints, spaces: (i64, i64,
     let mut via_pad_use: BTreeMap<(usize, usize), Vec<(usize, usize)>> = BTreeMap::new();
     let mut m2_pad_use: BTreeMap<(usize, usize), Vec<(usize, usize)>> = BTreeMap::new();
     let mut incident: BTreeMap<(NodeLayer, usize, usize, usize), Vec<usize>> = BTreeMap::new();
+    let mut gate_pads: BTreeMap<(String, usize), usize> = BTreeMap::new();
     for (n, net) in nets.iter().enumerate() {
         if Problem::is_supply(net) {
             continue;
@@ -344,6 +355,9 @@ pub fn model(problem: &Problem, grid: &Grid, fp: &Footprints, spaces: (i64, i64,
             }
             let t_one: Vec<(i64, usize)> = cands.iter().map(|&(_, c)| (1, c)).collect();
             if t.gate {
+                for &(p, c) in &cands {
+                    gate_pads.insert((t.name.clone(), p % 1000), c);
+                }
                 b.m.row(&format!("gate_contact_{}_{}", net, t.name), &t_one, Sense::Eq, 1);
             } else {
                 b.m.row(&format!("diff_contact_{}_{}", net, t.name), &t_one, Sense::Ge, 1);
@@ -440,6 +454,17 @@ pub fn model(problem: &Problem, grid: &Grid, fp: &Footprints, spaces: (i64, i64,
                 let mut t = terms;
                 t.push((1, u));
                 b.m.row(&format!("use_carries_flow_{}_{}", net, e), &t, Sense::Le, 0);
+            }
+        }
+    }
+
+    // pads of close neighbours in different rows
+    for &(k, l) in &grid.narrow {
+        for ((name, row), &v) in &gate_pads {
+            if name == &format!("gate_k{}", k) {
+                if let Some(&w) = gate_pads.get(&(format!("gate_k{}", l), *row)) {
+                    b.m.row(&format!("Gat_b_pad_rows_k{}_k{}_r{}", k, l, row), &[(1, v), (1, w)], Sense::Le, 1);
+                }
             }
         }
     }
@@ -629,7 +654,19 @@ pub fn decode(grid: &Grid, m: &Model, nets: &[String], values: &BTreeMap<String,
         prune(&mut route, nx, nr, &is_track);
         out.insert(net.clone(), route);
     }
-    Ok(Routing { nets: out })
+    let mut pad_rows = BTreeMap::new();
+    for t in grid.terminals.iter().filter(|t| t.gate) {
+        let k: usize = t.name.trim_start_matches("gate_k").parse().map_err(|_| Error::new("bad gate terminal name"))?;
+        for &r in &t.rows {
+            if on(format!("contact_{}_{}_r{}", t.net, t.name, r)) {
+                pad_rows.insert(k, r);
+            }
+        }
+        if !pad_rows.contains_key(&k) {
+            return Err(Error::new(format!("routing solution has no pad row for gate column {}", k)));
+        }
+    }
+    Ok(Routing { nets: out, pad_rows })
 }
 
 /// Keep only the metal joined to the net's contacts.
