@@ -135,6 +135,11 @@ pub fn build(cell: &str, inputs: &Inputs) -> Result<(CellLayout, Report)> {
         print_placement(&problem, &placement);
         place::diffusion_check(&problem, &placement)?;
 
+        // the devices alone go through the rule checker before any routing
+        let placed = draw::placed(&subckt, &problem, &stack, &template, &fp, &placement, &route::terminals(&problem, &stack, &placement), rules.area_nm2("M1.d")?)?;
+        write_shapes(&placed, &models.join("placed.txt"))?;
+        rule_check(cell, &placed, &rules)?;
+
         // routing
         let grid = Grid::new(&problem, &stack, &placement, template.tracks.metal2_pitch, template.tracks.metal2_offset)?;
         let spaces = (rules.nm("M1.b")?, rules.nm("M2.b")?, rules.nm("V1.b")?);
@@ -154,18 +159,24 @@ pub fn build(cell: &str, inputs: &Inputs) -> Result<(CellLayout, Report)> {
         // drawing and the rule checker
         let layout = draw::draw(&subckt, &problem, &stack, &template, &fp, &placement, &grid, &routing, rules.area_nm2("M1.d")?, rules.area_nm2("M2.d")?)?;
         write_shapes(&layout, &models.join("shapes.txt"))?;
-        let violations = check::check(&layout, &|name: &str| rule_value(&rules, name))?;
-        if !violations.is_empty() {
-            for v in &violations {
-                println!("{}: rule checker: {}", cell, v);
-            }
-            return Err(Error::new(format!("{}: rule checker: {} violations, first {}", cell, violations.len(), violations[0])));
-        }
+        rule_check(cell, &layout, &rules)?;
         report.sites = placement.sites;
         report.width = placement.width;
         return Ok((layout, report));
     }
     Err(Error::new(format!("{}: unroutable after {} retries", cell, description.retries)))
+}
+
+/// Run the rule checker on a drawing; any violation stops the build, each printed with rule and place.
+fn rule_check(cell: &str, layout: &CellLayout, rules: &Rules) -> Result<()> {
+    let violations = check::check(layout, &|name: &str| rule_value(rules, name))?;
+    for v in &violations {
+        println!("{}: rule checker: {}", cell, v);
+    }
+    match violations.first() {
+        Some(first) => Err(Error::new(format!("{}: rule checker: {} violations, first {}", cell, violations.len(), first))),
+        None => Ok(()),
+    }
 }
 
 /// Every drawn rectangle with its net, for reading a failed cell.

@@ -25,24 +25,16 @@ fn at(x: i64, y: i64, half: (i64, i64)) -> Rect {
     Rect::new(x - half.0, y - half.1, x + half.0, y + half.1)
 }
 
-/// Draw one cell.
-#[allow(clippy::too_many_arguments)]
-pub fn draw(
-    subckt: &Subckt,
+/// The row frame and the devices: rails, ties, implant, well, diffusion and gate lines.
+fn devices(
+    c: &mut Canvas,
     problem: &Problem,
     stack: &Stack,
     template: &Template,
-    fp: &Footprints,
     placement: &Placement,
-    grid: &Grid,
-    routing: &Routing,
-    m1_area: i64,
-    m2_area: i64,
-) -> Result<CellLayout> {
+    pad_rows: &BTreeMap<usize, usize>,
+) -> Result<()> {
     let w = placement.width;
-    let h = stack.height;
-    let mut c = Canvas { shapes: Vec::new() };
-
     // row frame: boundary, rails, ties, implant and well
     c.add(Layer::PrBoundary, Rect::new(0, template.boundary.y[0], w, template.boundary.y[1]), None);
     c.add(Layer::Metal1, Rect::new(0, template.rails.vss[0], w, template.rails.vss[1]), Some("VSS"));
@@ -90,7 +82,7 @@ pub fn draw(
     for (k, col) in cols.iter().enumerate() {
         let mut y0 = i64::MAX;
         let mut y1 = i64::MIN;
-        let pad_row = *routing.pad_rows.get(&k).ok_or_else(|| Error::new(format!("no pad row for column {}", k)))?;
+        let pad_row = *pad_rows.get(&k).ok_or_else(|| Error::new(format!("no pad row for column {}", k)))?;
         let pad_y = stack.rows[pad_row];
         let mut gate = None;
         for (d, pmos) in [(col.nmos, false), (col.pmos, true)] {
@@ -112,6 +104,71 @@ pub fn draw(
         c.add(Layer::GatPoly, Rect::new(col.x - half_l, y0, col.x + half_l, y1), Some(&gate));
         c.add(Layer::GatPoly, at(col.x, pad_y, (half_pad, half_pad)), Some(&gate));
     }
+
+    Ok(())
+}
+
+/// Devices with a contact on every diffusion terminal and every gate, before routing.
+/// Each contact gets a landing of the Metal1 minimum area, so the drawing can be checked whole.
+pub fn placed(
+    subckt: &Subckt,
+    problem: &Problem,
+    stack: &Stack,
+    template: &Template,
+    fp: &Footprints,
+    placement: &Placement,
+    terminals: &[crate::route::Terminal],
+    m1_area: i64,
+) -> Result<CellLayout> {
+    let mut c = Canvas { shapes: Vec::new() };
+    let pad_rows: BTreeMap<usize, usize> = placement
+        .columns
+        .iter()
+        .enumerate()
+        .map(|(k, col)| (k, stack.pad_rows[col.pad_high as usize]))
+        .collect();
+    devices(&mut c, problem, stack, template, placement, &pad_rows)?;
+    let land_w = 2 * fp.contact_pad.0;
+    let land_h = ((m1_area + land_w - 1) / land_w + 9) / 10 * 10;
+    let half_cont = (stack.contact / 2, stack.contact / 2);
+    for t in terminals {
+        let row = if t.gate {
+            let k: usize = t.name.trim_start_matches("gate_k").parse().map_err(|_| Error::new("bad gate terminal name"))?;
+            pad_rows[&k]
+        } else if t.pmos {
+            *t.rows.last().ok_or_else(|| Error::new(format!("no contact row for {}", t.name)))?
+        } else {
+            *t.rows.first().ok_or_else(|| Error::new(format!("no contact row for {}", t.name)))?
+        };
+        let y = stack.rows[row];
+        c.add(Layer::Cont, at(t.x, y, half_cont), Some(&t.net));
+        c.add(Layer::Metal1, at(t.x, y, (land_w / 2, land_h / 2)), Some(&t.net));
+    }
+    let mut shapes = c.shapes;
+    shapes.sort();
+    shapes.dedup();
+    Ok(CellLayout { name: subckt.name.clone(), width: placement.width, height: stack.height, shapes, pins: Vec::new() })
+}
+
+/// Draw one cell.
+#[allow(clippy::too_many_arguments)]
+pub fn draw(
+    subckt: &Subckt,
+    problem: &Problem,
+    stack: &Stack,
+    template: &Template,
+    fp: &Footprints,
+    placement: &Placement,
+    grid: &Grid,
+    routing: &Routing,
+    m1_area: i64,
+    m2_area: i64,
+) -> Result<CellLayout> {
+    let w = placement.width;
+    let h = stack.height;
+    let mut c = Canvas { shapes: Vec::new() };
+
+    devices(&mut c, problem, stack, template, placement, &routing.pad_rows)?;
 
     // contacts chosen by the routing model, and supply straps
     let xs = &grid.xs;

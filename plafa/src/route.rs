@@ -118,7 +118,7 @@ pub fn terminals(problem: &Problem, stack: &Stack, placement: &Placement) -> Vec
                 let other = &problem.devices[pick(k + 1).unwrap().0];
                 out.push(Terminal {
                     net: right.to_string(),
-                    x: (cols[k].x + cols[k + 1].x) / 2,
+                    x: (cols[k].x + cols[k + 1].x) / 2 / 5 * 5,
                     rows: stack.contact_rows(pmos, dev.width.min(other.width)),
                     gate: false,
                     pmos,
@@ -212,10 +212,8 @@ pub struct Routing {
     pub pad_rows: BTreeMap<usize, usize>,
 }
 
-struct Builder<'a> {
-    grid: &'a Grid,
+struct Builder {
     m: Model,
-    nets: Vec<String>,
     /// node occupancy: (layer, x index, row, net index) -> variable
     occ: BTreeMap<(NodeLayer, usize, usize, usize), usize>,
 }
@@ -231,7 +229,7 @@ pub fn model(problem: &Problem, grid: &Grid, fp: &Footprints, spaces: (i64, i64,
     let mut nets: Vec<String> = signal.into_iter().collect();
     let supplies: Vec<String> = ["VSS", "VDD"].iter().map(|s| s.to_string()).collect();
     nets.extend(supplies.iter().cloned());
-    let mut b = Builder { grid, m: Model::new(), nets: nets.clone(), occ: BTreeMap::new() };
+    let mut b = Builder { m: Model::new(), occ: BTreeMap::new() };
     let nx = grid.xs.len();
     let nr = grid.rows.len();
     let is_track: BTreeSet<usize> = grid.tracks.iter().copied().collect();
@@ -339,7 +337,7 @@ pub fn model(problem: &Problem, grid: &Grid, fp: &Footprints, spaces: (i64, i64,
 
         // contacts of each terminal
         let mut term_contacts: Vec<Vec<(usize, usize)>> = Vec::new(); // (node x/r packed, var)
-        for (ti, t) in terms.iter().enumerate() {
+        for t in terms.iter() {
             let x = grid.xs.binary_search(&t.x).map_err(|_| Error::new("terminal off the grid"))?;
             let mut cands = Vec::new();
             for &r in &t.rows {
@@ -700,4 +698,54 @@ fn prune(route: &mut NetRoute, _nx: usize, _nr: usize, _tracks: &BTreeSet<usize>
     route.vias.retain(|v| seen.contains(&(1, v.0, v.1)));
     route.access.retain(|v| seen.contains(&(1, v.0, v.1)));
     route.m1_nodes = seen.iter().filter(|n| n.0 == 1).map(|n| (n.1, n.2)).collect();
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::netlist::parse_cdl;
+    use crate::place::{Column, Placement};
+    use crate::stack::tests::kit_stack;
+
+    const INVERTER: &str = ".SUBCKT INV A Y VDD VSS\n*.PININFO A:I Y:O VDD:B VSS:B\n\
+        MN0 Y A VSS VSS sg13_lv_nmos w=420n l=130n\nMP0 Y A VDD VDD sg13_lv_pmos w=840n l=130n\n.ENDS\n";
+
+    fn inverter(sites: i64) -> (Problem, Stack, Placement) {
+        let subckt = parse_cdl(INVERTER, "inv.cdl").unwrap().remove(0);
+        let problem = Problem::new(&subckt).unwrap();
+        let stack = kit_stack();
+        let width = sites * stack.site;
+        let placement = Placement {
+            columns: vec![Column { nmos: Some((0, false)), pmos: Some((1, false)), pad_high: false, x: width / 2 / 5 * 5 }],
+            width,
+            sites,
+            shared: vec![],
+        };
+        (problem, stack, placement)
+    }
+
+    #[test]
+    fn edge_tracks_barred() {
+        for sites in [3, 4] {
+            let (problem, stack, placement) = inverter(sites);
+            let grid = Grid::new(&problem, &stack, &placement, 480, 0).unwrap();
+            let width = placement.width;
+            // no node on either edge track, and every node keeps half the spacing rule inside the cell
+            for &x in &grid.xs {
+                assert!(x > 0 && x < width, "node at x = {}", x);
+                assert!(x - 145 >= 90 && width - x - 145 >= 90, "node at x = {} too near an edge", x);
+            }
+            let tracks: Vec<i64> = grid.tracks.iter().map(|&i| grid.xs[i]).collect();
+            assert_eq!(tracks, (1..sites).map(|k| 480 * k).collect::<Vec<_>>());
+        }
+    }
+
+    #[test]
+    fn terminals_of_an_inverter() {
+        let (problem, stack, placement) = inverter(3);
+        let terms = terminals(&problem, &stack, &placement);
+        let nets: Vec<&str> = terms.iter().map(|t| t.net.as_str()).collect();
+        assert_eq!(nets, vec!["A", "Y", "VSS", "Y", "VDD"]);
+        assert_eq!(terms[0].rows, stack.pad_rows.to_vec());
+    }
 }

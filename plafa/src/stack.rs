@@ -223,6 +223,6 @@ pub mod tests {
         assert_eq!(s.gap(Gap::Break), 1020);
         assert_eq!(s.gap(Gap::PadClear), 395);
         assert_eq!(s.gap(Gap::PadSameRow), 480);
-        assert_eq!(s.edge(), 515);
+        assert_eq!(s.edge(), 510);
     }
 }

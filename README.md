@@ -1,0 +1,67 @@
+# Plafa
+
+Plafa generates arithmetic standard cells for the IHP SG13G2 process that the
+kit's sg13g2_stdcell library lacks: full adders, carry generate, transmission
+gate multiplexer and XOR, and compressors. Each cell abuts sg13g2_stdcell in its
+3.78 um row on the 0.48 um CoreSite, with Metal1 rails and the wells and
+substrate tied as the kit's cells tie them.
+
+## 1. Design
+
+A cell starts as a CDL schematic in `cells/`, written from a published
+topology, with a small description beside it. The Rust program `plafa` reads
+the kit's DRC rule values (`sg13g2_tech_default.json`), the row template in
+`tech/sg13g2_template.toml` and the schematic. The template is measured from
+the kit's LEF and GDS by `tech/extract_template.py` and is never edited by
+hand.
+
+Placement is an integer model: devices go into gate columns, a PMOS and an
+NMOS of one gate net may share a gate line, and neighbours share diffusion only
+where their facing terminals carry one net. The gap between two columns comes
+from one gap function of the rule values, poly-contact pad rows included. The
+objective is the width in sites, then net span, then a tie-break by device
+index, with the mirror image cut away. Routing is a feasibility model on a grid
+graph of Metal1 rows, Metal2 tracks, contacts and Via1, one flow a terminal
+pair for every net, with spacing kept as exclusions between drawn footprints.
+Every pin reaches two Metal2 tracks, and no signal metal comes near the cell's
+side edges. Both models are written as LP files and solved by CP-SAT through
+`solver/solve.py`, which accepts only a proved optimum of a placement model and
+a satisfying assignment of a routing model, within a limit of deterministic work
+from `solver/limits.toml`. An unroutable placement is cut away with its flip
+twins and placement is solved again, up to a retry count set for each cell.
+
+The solved cell is drawn in integer nanometres, checked by plafa's own rule
+checker before and after routing, and written as GDS (gds21) and LEF. Each
+cell is then judged by the sign-off command.
+
+## 2. Commands
+
+The two commands below are run from the repository's root. Both install what
+they need: a Python virtual environment in `.venv` with the pinned packages of
+`solver/requirements.txt`, and the Rust crates that `plafa/Cargo.lock` pins.
+
+| Command      | What it does                                                                 |
+|--------------|------------------------------------------------------------------------------|
+| `make`       | builds every cell and view: `build/gds/CELL.gds`, `build/lef/CELL.lef`       |
+| `make check` | unit tests (cargo test, pytest), then the whole sign-off of `signoff/core.toml` |
+
+`make cell CELL=NAME` rebuilds one cell, and `make template` measures the row
+template again from the kit. The environment must give `PDK_ROOT` (the kit is
+`$PDK_ROOT/ihp-sg13g2`) and `PYTHON_EXE` (a Python with KLayout's module).
+
+## 3. Sign-off
+
+The project needs the command `signoff`, installed on the machine, as its
+sign-off. It runs the kit's DRC and LVS, abutment, extraction, LEF and the
+other checks on what `make` built, and plants the faults listed in the
+configuration. Only a last line of `SIGNOFF PASS` is signed off. A run that ends
+`SIGNOFF OPEN` has failed items, and each of them is a row of
+`signoff/pending` with its reason. The same file lists every cell, bench, block,
+study and fault of the plan that is not built yet.
+
+## 4. Packages
+
+OR-Tools' CP-SAT solves both models; z3-solver, which the requirements name as
+the other choice, is not used. gds21 writes the GDS. The LEF is written as
+text by plafa, because lef21 0.2 writes `MACRO name ;`, which is not legal
+LEF; lef21 reads the written LEF back in the unit tests.
