@@ -394,3 +394,109 @@ pub fn union_area(rects: &[Rect]) -> i64 {
     }
     area
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::build::rule_value;
+    use crate::netlist::parse_cdl;
+    use crate::place::Column;
+    use crate::rules::Rules;
+    use crate::stack::tests::kit_stack;
+    use crate::stack::Gap;
+
+    // Devices for the gap cases: a series pair on n1, a contacted share on Y, a step on n2.
+    const CELL: &str = ".SUBCKT GAPS A B C D E Y VDD VSS\n*.PININFO A:I B:I C:I D:I E:I Y:O VDD:B VSS:B\n\
+        MN0 n1 A VSS VSS sg13_lv_nmos w=420n l=130n\nMN1 Y B n1 VSS sg13_lv_nmos w=420n l=130n\n\
+        MN2 Y C VSS VSS sg13_lv_nmos w=420n l=130n\nMN3 n2 D VSS VSS sg13_lv_nmos w=420n l=130n\n\
+        MN4 Y E n2 VSS sg13_lv_nmos w=300n l=130n\nMP0 Y E VDD VDD sg13_lv_pmos w=600n l=130n\n.ENDS\n";
+
+    fn kit() -> (Rules, Template) {
+        let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT");
+        let rules = Rules::load(std::path::Path::new(&format!(
+            "{}/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",
+            pdk
+        )))
+        .unwrap();
+        let root = concat!(env!("CARGO_MANIFEST_DIR"), "/..");
+        let template = Template::load(std::path::Path::new(&format!("{}/tech/sg13g2_template.toml", root))).unwrap();
+        (rules, template)
+    }
+
+    /// Rules broken by a drawing of the given columns: (nmos, pmos, pad high) and the pitches between them.
+    fn broken(columns: &[(Option<(usize, bool)>, Option<(usize, bool)>, bool)], pitches: &[i64], shared: &[bool]) -> Vec<String> {
+        let subckt = parse_cdl(CELL, "gaps.cdl").unwrap().remove(0);
+        let problem = Problem::new(&subckt).unwrap();
+        let stack = kit_stack();
+        let (rules, template) = kit();
+        let fp = Footprints::new(&stack, &rules).unwrap();
+        let mut x = 2 * stack.site;
+        let mut cols = Vec::new();
+        for (k, &(nmos, pmos, pad_high)) in columns.iter().enumerate() {
+            cols.push(Column { nmos, pmos, pad_high, x });
+            x += pitches.get(k).copied().unwrap_or(0);
+        }
+        let width = (x + 2 * stack.site) / stack.site * stack.site;
+        let sites = width / stack.site;
+        let placement = Placement { columns: cols, width, sites, shared: shared.iter().map(|&s| [s, false]).collect() };
+        let terminals = crate::route::terminals(&problem, &stack, &placement);
+        let layout = placed(&subckt, &problem, &stack, &template, &fp, &placement, &terminals, rules.area_nm2("M1.d").unwrap()).unwrap();
+        let mut found: Vec<String> = crate::check::check(&layout, &|n: &str| rule_value(&rules, n)).unwrap().into_iter().map(|v| v.rule).collect();
+        found.sort();
+        found.dedup();
+        found
+    }
+
+    fn gap(kind: Gap) -> i64 {
+        kit_stack().gap(kind)
+    }
+
+    #[test]
+    fn contacted_share_at_and_past_cnt_f() {
+        // MN1 flipped ends on Y, MN2 starts on Y: a contacted shared drain
+        let cols = [(Some((1, true)), None, false), (Some((2, false)), None, true)];
+        assert_eq!(broken(&cols, &[gap(Gap::SharedContact)], &[true]), Vec::<String>::new());
+        assert!(broken(&cols, &[gap(Gap::SharedContact) - 5], &[true]).contains(&"Cnt.f".to_string()));
+    }
+
+    #[test]
+    fn series_pair_at_and_past_pad_clearance() {
+        // MN0 flipped ends on n1, MN1 flipped starts on n1: an inner node, pads in two rows
+        let cols = [(Some((0, true)), None, false), (Some((1, true)), None, true)];
+        assert_eq!(broken(&cols, &[gap(Gap::PadClear)], &[true]), Vec::<String>::new());
+        assert!(broken(&cols, &[gap(Gap::PadClear) - 5], &[true]).contains(&"Gat.b".to_string()));
+    }
+
+    #[test]
+    fn pads_in_one_row_at_and_past_gat_b() {
+        let cols = [(Some((0, true)), None, false), (Some((1, true)), None, false)];
+        assert_eq!(broken(&cols, &[gap(Gap::PadSameRow)], &[true]), Vec::<String>::new());
+        assert!(broken(&cols, &[gap(Gap::PadSameRow) - 5], &[true]).contains(&"Gat.b".to_string()));
+    }
+
+    #[test]
+    fn width_step_at_and_past_act_c() {
+        // MN3 flipped ends on n2 (420 nm), MN4 flipped starts on n2 (300 nm)
+        let cols = [(Some((3, true)), None, false), (Some((4, true)), None, true)];
+        assert_eq!(broken(&cols, &[gap(Gap::SharedBareStep)], &[true]), Vec::<String>::new());
+        assert!(broken(&cols, &[gap(Gap::SharedBareStep) - 5], &[true]).contains(&"Act.c".to_string()));
+    }
+
+    #[test]
+    fn diffusion_break_at_and_past_act_b() {
+        // MN0 flipped ends on n1, MN2 starts on Y: no share
+        let cols = [(Some((0, true)), None, false), (Some((2, false)), None, true)];
+        assert_eq!(broken(&cols, &[gap(Gap::Break)], &[false]), Vec::<String>::new());
+        assert!(broken(&cols, &[gap(Gap::Break) - 5], &[false]).contains(&"Act.b".to_string()));
+    }
+
+    #[test]
+    fn empty_slot_at_and_past_act_b() {
+        // an NMOS, a column with only MP0, and an NMOS: two half gaps across the empty slot
+        let cols = [(Some((0, true)), None, false), (None, Some((5, false)), true), (Some((2, false)), None, false)];
+        let half = gap(Gap::HalfEmpty);
+        assert_eq!(broken(&cols, &[half, half], &[false, false]), Vec::<String>::new());
+        assert!(broken(&cols, &[half - 5, half], &[false, false]).contains(&"Act.b".to_string()));
+        assert!(broken(&cols, &[half, half - 5], &[false, false]).contains(&"Act.b".to_string()));
+    }
+}

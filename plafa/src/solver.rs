@@ -83,40 +83,79 @@ impl Runner {
                 )))
             }
         }
-        let text = std::fs::read_to_string(&out).map_err(|e| Error::new(format!("{}: {}", out.display(), e)))?;
-        let json: serde_json::Value = serde_json::from_str(&text).map_err(|e| {
-            Error::at(&out.display().to_string(), e.line(), format!("garbled solution: {}", e))
-        })?;
-        let field = |name: &str| {
-            json.get(name)
-                .ok_or_else(|| Error::new(format!("{}: solution lacks {}", out.display(), name)))
-        };
-        let mut values = BTreeMap::new();
-        for (k, v) in field("values")?
-            .as_object()
-            .ok_or_else(|| Error::new(format!("{}: values is not an object", out.display())))?
-        {
-            let v = v
-                .as_i64()
-                .ok_or_else(|| Error::new(format!("{}: value of {} is not an integer", out.display(), k)))?;
-            values.insert(k.clone(), v);
+        Ok((Outcome::Solved, Some(read_solution(&out, model)?)))
+    }
+}
+
+/// Read the runner's JSON; every variable of the model must have an integer value.
+pub fn read_solution(out: &Path, model: &Model) -> Result<Solution> {
+    let file = out.display().to_string();
+    let text = std::fs::read_to_string(out).map_err(|e| Error::new(format!("{}: {}", file, e)))?;
+    let json: serde_json::Value =
+        serde_json::from_str(&text).map_err(|e| Error::at(&file, e.line(), format!("garbled solution: {}", e)))?;
+    let field = |name: &str| json.get(name).ok_or_else(|| Error::new(format!("{}: solution lacks {}", file, name)));
+    let mut values = BTreeMap::new();
+    for (k, v) in field("values")?.as_object().ok_or_else(|| Error::new(format!("{}: values is not an object", file)))? {
+        let v = v.as_i64().ok_or_else(|| Error::new(format!("{}: value of {} is not an integer", file, k)))?;
+        values.insert(k.clone(), v);
+    }
+    for v in 0..model.num_vars() {
+        if !values.contains_key(model.name(v)) {
+            return Err(Error::new(format!("{}: solution lacks variable {}", file, model.name(v))));
         }
-        for v in 0..model.num_vars() {
-            if !values.contains_key(model.name(v)) {
-                return Err(Error::new(format!("{}: solution lacks variable {}", out.display(), model.name(v))));
-            }
-        }
-        let number = |name: &str| -> Result<f64> {
-            field(name)?.as_f64().ok_or_else(|| Error::new(format!("{}: {} is not a number", out.display(), name)))
-        };
-        Ok((
-            Outcome::Solved,
-            Some(Solution {
-                status: field("status")?.as_str().unwrap_or("").to_string(),
-                effort: number("effort")?,
-                limit: number("limit")?,
-                values,
-            }),
-        ))
+    }
+    let number = |name: &str| -> Result<f64> {
+        field(name)?.as_f64().ok_or_else(|| Error::new(format!("{}: {} is not a number", file, name)))
+    };
+    Ok(Solution {
+        status: field("status")?.as_str().unwrap_or("").to_string(),
+        effort: number("effort")?,
+        limit: number("limit")?,
+        values,
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn model() -> Model {
+        let mut m = Model::new();
+        m.bin("x");
+        m.bin("y");
+        m
+    }
+
+    fn read(text: &str) -> Result<Solution> {
+        let path = std::env::temp_dir().join(format!("plafa_solution_{}_{}.json", std::process::id(), text.len()));
+        std::fs::write(&path, text).unwrap();
+        let result = read_solution(&path, &model());
+        std::fs::remove_file(&path).unwrap();
+        result
+    }
+
+    #[test]
+    fn reads_a_solution() {
+        let s = read(r#"{"effort": 0.5, "limit": 2, "objective": 0, "status": "OPTIMAL", "values": {"x": 1, "y": 0}}"#).unwrap();
+        assert_eq!(s.values["x"], 1);
+        assert_eq!(s.limit, 2.0);
+    }
+
+    #[test]
+    fn garbled_solution_names_file_and_line() {
+        let e = read("{\"effort\": 0.5,\n\"values\": {\"x\": 1,\n").unwrap_err();
+        assert!(e.message.contains("plafa_solution_") && e.message.contains(":3:"), "{}", e);
+    }
+
+    #[test]
+    fn missing_variable_fails() {
+        let e = read(r#"{"effort": 0.5, "limit": 2, "status": "OPTIMAL", "values": {"x": 1}}"#).unwrap_err();
+        assert!(e.message.contains("lacks variable y"), "{}", e);
+    }
+
+    #[test]
+    fn missing_solution_file_fails() {
+        let e = read_solution(Path::new("/nonexistent/plafa.json"), &model()).unwrap_err();
+        assert!(e.message.contains("/nonexistent/plafa.json"), "{}", e);
     }
 }
