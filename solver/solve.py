@@ -156,9 +156,11 @@ def solve(model, limit):
     solver = mb.Solver("sat")
     if not solver.solver_is_supported():
         raise Failure("CP-SAT is not available in this ortools", INTERNAL)
+    # The model builder's own presolve is switched off: it runs before CP-SAT,
+    # outside the limit and the effort count, so every step of work is counted.
     solver.set_solver_specific_parameters(
         f"num_workers:1 interleave_search:true random_seed:{SEED} "
-        f"max_deterministic_time:{limit!r}")
+        f"mip_presolve_level:0 max_deterministic_time:{limit!r}")
     solver.enable_output(True)
 
     # effort from the response summary, the only place the model builder shows it
