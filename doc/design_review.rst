@@ -36,7 +36,9 @@ The twelve findings of the review are listed in the table below.
        the checker's message or the diffusion check's message. A diffusion
        check before routing names the two nets.
      - Faults check of ``signoff run signoff/core.toml`` (drop_spacing,
-       invert_share).
+       invert_share). In CGEN_X1 no break binds, so drop_spacing leaves out
+       the contacted-share gap, and the rule checker stops the build with
+       Cnt.f on the devices before routing.
    * - 2
      - Characterising 57 arcs at two corners on a 7 by 7 grid takes about
        6,300 ngspice runs, which is 55 minutes on two cores before any other
@@ -74,12 +76,15 @@ The twelve findings of the review are listed in the table below.
        needs 0.30 um plus Gat.b, so the sum stack of FA_MIR_X1 cannot be
        drawn.
      - high
-     - The gap function and the placement model count pad rows, and a narrow
-       device may put its pad in a second row. A bound on each column keeps
-       the crossing nets within the Metal1 rows left there.
-     - Gap function unit tests (plafa ``place::tests``, pad spacing at and
-       past each limit). CGEN_X1 drc and lvs in signoff. FA_MIR_X1 not built
-       yet (``todo:cell:FA_MIR_X1``).
+     - The gap function and the placement model count two pad rows in the
+       channel, and the routing model picks each gate's row within what the
+       column pitch allows. A bound on each column keeps the crossing nets
+       within the Metal1 rows left there. A pad beside a narrow device's
+       diffusion is not built (``todo:tool:pad_beside_diffusion``).
+     - Gap function unit tests (``draw::tests``: each gap drawn at its value
+       passes the rule checker, one grid step less fails with the named
+       rule). CGEN_X1 drc and lvs in signoff. FA_MIR_X1 not built yet
+       (``todo:cell:FA_MIR_X1``).
    * - 6
      - Exhaustive search with free pairing visits about 3.2e12 placements at
        six devices a strip, about 1.8 hours for each case.
@@ -97,9 +102,10 @@ The twelve findings of the review are listed in the table below.
      - Verilog reads the committed Liberty. The ortools version is pinned and
        Cargo.lock is committed, and a tie-break term and a mirror cut make
        every optimum unique.
-     - ``solver/test_solve.py`` checks that two solves give equal values.
-       Cargo.lock and the ortools pin are committed. Signoff's rebuilt check
-       is not configured yet (``todo:check:rebuilt``).
+     - ``tests/solver/test_solve.py`` checks that two solves give equal
+       values. Cargo.lock and the ortools pin are committed. The tie-break
+       weights do not prove the optimum unique (``todo:check:unique_optimum``).
+       Signoff's rebuilt check is not configured yet (``todo:check:rebuilt``).
    * - 8
      - A cut that excludes one unroutable placement lets its mirror image and
        its flipped twins return with the same routing problem.
@@ -107,7 +113,9 @@ The twelve findings of the review are listed in the table below.
      - The cut excludes every placement that differs only by flips of
        same-net devices, and placement excludes the mirror image.
      - The retry count and each infeasible placement are printed by the build
-       of every cell.
+       of every cell. CGEN_X1 routes at its first placement (no retry). The
+       drop_spacing fault's rebuild before the pre-routing check existed
+       showed one retry at work.
    * - 9
      - The platform's make_tracks.tcl has Metal1 at 0.48 um and Metal2 at
        0.42 um, the reverse of the tech LEF, so a pin on one Metal2 track
