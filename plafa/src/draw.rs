@@ -59,7 +59,7 @@ fn devices(
     let half_l = stack.gate_length / 2;
     for s in 0..2 {
         let pmos = s == 1;
-        let pick = |k: usize| if pmos { cols[k].pmos } else { cols[k].nmos };
+        let pick = |k: usize| placement.at(k, pmos);
         for k in 0..cols.len() {
             let Some((d, _)) = pick(k) else { continue };
             let dev = &problem.devices[d];
@@ -424,7 +424,7 @@ mod tests {
     }
 
     /// Rules broken by a drawing of the given columns: (nmos, pmos, pad high) and the pitches between them.
-    fn broken(columns: &[(Option<(usize, bool)>, Option<(usize, bool)>, bool)], pitches: &[i64], shared: &[bool]) -> Vec<String> {
+    fn broken(columns: &Columns, pitches: &[i64], shared: &[bool]) -> Vec<String> {
         let subckt = parse_cdl(CELL, "gaps.cdl").unwrap().remove(0);
         let problem = Problem::new(&subckt).unwrap();
         let stack = kit_stack();
@@ -451,52 +451,82 @@ mod tests {
         kit_stack().gap(kind)
     }
 
+    type Columns = [(Option<(usize, bool)>, Option<(usize, bool)>, bool)];
+
+    /// Clean at the gap, and the named rule broken one grid step short of it on either side.
+    fn at_and_past(cols: &Columns, shared: &[bool], kind: Gap, rule: &str) {
+        let g = gap(kind);
+        let pitches = vec![g; cols.len() - 1];
+        assert_eq!(broken(cols, &pitches, shared), Vec::<String>::new(), "{:?} at {}", kind, g);
+        for k in 0..pitches.len() {
+            let mut short = pitches.clone();
+            short[k] -= 5;
+            assert!(broken(cols, &short, shared).contains(&rule.to_string()), "{:?} at {} lacks {}", kind, g - 5, rule);
+        }
+    }
+
     #[test]
     fn contacted_share_at_and_past_cnt_f() {
         // MN1 flipped ends on Y, MN2 starts on Y: a contacted shared drain
-        let cols = [(Some((1, true)), None, false), (Some((2, false)), None, true)];
-        assert_eq!(broken(&cols, &[gap(Gap::SharedContact)], &[true]), Vec::<String>::new());
-        assert!(broken(&cols, &[gap(Gap::SharedContact) - 5], &[true]).contains(&"Cnt.f".to_string()));
+        at_and_past(&[(Some((1, true)), None, false), (Some((2, false)), None, true)], &[true], Gap::SharedContact, "Cnt.f");
     }
 
     #[test]
     fn series_pair_at_and_past_pad_clearance() {
         // MN0 flipped ends on n1, MN1 flipped starts on n1: an inner node, pads in two rows
-        let cols = [(Some((0, true)), None, false), (Some((1, true)), None, true)];
-        assert_eq!(broken(&cols, &[gap(Gap::PadClear)], &[true]), Vec::<String>::new());
-        assert!(broken(&cols, &[gap(Gap::PadClear) - 5], &[true]).contains(&"Gat.b".to_string()));
+        at_and_past(&[(Some((0, true)), None, false), (Some((1, true)), None, true)], &[true], Gap::PadClear, "Gat.b");
     }
 
     #[test]
     fn pads_in_one_row_at_and_past_gat_b() {
-        let cols = [(Some((0, true)), None, false), (Some((1, true)), None, false)];
-        assert_eq!(broken(&cols, &[gap(Gap::PadSameRow)], &[true]), Vec::<String>::new());
-        assert!(broken(&cols, &[gap(Gap::PadSameRow) - 5], &[true]).contains(&"Gat.b".to_string()));
+        at_and_past(&[(Some((0, true)), None, false), (Some((1, true)), None, false)], &[true], Gap::PadSameRow, "Gat.b");
     }
 
     #[test]
     fn width_step_at_and_past_act_c() {
         // MN3 flipped ends on n2 (420 nm), MN4 flipped starts on n2 (300 nm)
-        let cols = [(Some((3, true)), None, false), (Some((4, true)), None, true)];
-        assert_eq!(broken(&cols, &[gap(Gap::SharedBareStep)], &[true]), Vec::<String>::new());
-        assert!(broken(&cols, &[gap(Gap::SharedBareStep) - 5], &[true]).contains(&"Act.c".to_string()));
+        at_and_past(&[(Some((3, true)), None, false), (Some((4, true)), None, true)], &[true], Gap::SharedBareStep, "Act.c");
     }
 
     #[test]
     fn diffusion_break_at_and_past_act_b() {
         // MN0 flipped ends on n1, MN2 starts on Y: no share
-        let cols = [(Some((0, true)), None, false), (Some((2, false)), None, true)];
-        assert_eq!(broken(&cols, &[gap(Gap::Break)], &[false]), Vec::<String>::new());
-        assert!(broken(&cols, &[gap(Gap::Break) - 5], &[false]).contains(&"Act.b".to_string()));
+        at_and_past(&[(Some((0, true)), None, false), (Some((2, false)), None, true)], &[false], Gap::Break, "Act.b");
     }
 
     #[test]
     fn empty_slot_at_and_past_act_b() {
         // an NMOS, a column with only MP0, and an NMOS: two half gaps across the empty slot
         let cols = [(Some((0, true)), None, false), (None, Some((5, false)), true), (Some((2, false)), None, false)];
-        let half = gap(Gap::HalfEmpty);
-        assert_eq!(broken(&cols, &[half, half], &[false, false]), Vec::<String>::new());
-        assert!(broken(&cols, &[half - 5, half], &[false, false]).contains(&"Act.b".to_string()));
-        assert!(broken(&cols, &[half, half - 5], &[false, false]).contains(&"Act.b".to_string()));
+        at_and_past(&cols, &[false, false], Gap::HalfEmpty, "Act.b");
+    }
+
+    #[test]
+    fn cell_edge_at_and_past_act_b() {
+        // one device at the edge margin, beside its own mirror image as an abutted neighbour would be
+        let abutted = |margin: i64| -> Vec<String> {
+            let subckt = parse_cdl(CELL, "gaps.cdl").unwrap().remove(0);
+            let problem = Problem::new(&subckt).unwrap();
+            let stack = kit_stack();
+            let (rules, template) = kit();
+            let fp = Footprints::new(&stack, &rules).unwrap();
+            let width = 3 * stack.site;
+            let column = Column { nmos: Some((2, false)), pmos: None, pad_high: false, x: width - margin };
+            let placement = Placement { columns: vec![column], width, sites: 3, shared: vec![] };
+            let terminals = crate::route::terminals(&problem, &stack, &placement);
+            let mut layout =
+                placed(&subckt, &problem, &stack, &template, &fp, &placement, &terminals, rules.area_nm2("M1.d").unwrap()).unwrap();
+            let mirrored: Vec<Shape> =
+                layout.shapes.iter().map(|sh| Shape { rect: sh.rect.mirror_x(width), ..sh.clone() }).collect();
+            layout.shapes.extend(mirrored);
+            layout.shapes.retain(|sh| sh.layer != Layer::PrBoundary);
+            let mut found: Vec<String> =
+                crate::check::check(&layout, &|n: &str| rule_value(&rules, n)).unwrap().into_iter().map(|v| v.rule).collect();
+            found.dedup();
+            found
+        };
+        let edge = kit_stack().edge();
+        assert_eq!(abutted(edge), Vec::<String>::new());
+        assert!(abutted(edge - 5).contains(&"Act.b".to_string()));
     }
 }

@@ -149,6 +149,17 @@ pub struct Placement {
     pub shared: Vec<[bool; 2]>,
 }
 
+impl Placement {
+    /// The device of one strip in column k, with its flip.
+    pub fn at(&self, k: usize, pmos: bool) -> Option<(usize, bool)> {
+        if pmos {
+            self.columns[k].pmos
+        } else {
+            self.columns[k].nmos
+        }
+    }
+}
+
 /// A placement to exclude, as device slots and flips.
 #[derive(Debug, Clone)]
 pub struct Cut {

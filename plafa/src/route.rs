@@ -97,7 +97,7 @@ pub fn terminals(problem: &Problem, stack: &Stack, placement: &Placement) -> Vec
     }
     for s in 0..2 {
         let pmos = s == 1;
-        let pick = |k: usize| if pmos { cols[k].pmos } else { cols[k].nmos };
+        let pick = |k: usize| placement.at(k, pmos);
         for k in 0..cols.len() {
             let Some((d, f)) = pick(k) else { continue };
             let dev = &problem.devices[d];

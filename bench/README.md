@@ -19,4 +19,4 @@ comparison.
 | Each output carries one FA_MIR_X1 input | as in a ripple chain |
 
 The first two rows answer the third case of the second design review and the
-third row its fourth case (`doc/design_review.rst`, Section 3).
+third row its fourth case (Design review, Section 3).

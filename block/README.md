@@ -20,4 +20,4 @@ the pins below, whichever path OpenSTA calls critical.
 
 Each path's simulated delay is held to a stated limit against OpenSTA's, set
 with the block. This answers the second case of the second design review
-(`doc/design_review.rst`, Section 3).
+(Design review, Section 3).
