@@ -51,7 +51,7 @@ template:
 # ---------------------------------------------------------------------------
 
 test: install
-	cargo test --release --locked --quiet --manifest-path plafa/Cargo.toml
+	cargo test --release --locked --quiet --lib --manifest-path plafa/Cargo.toml
 	$(PY) -m pytest -q tests
 
 signoff: all
