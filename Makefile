@@ -9,9 +9,9 @@ VENV   := .venv
 PY     := $(VENV)/bin/python
 PLAFA  := plafa/target/release/plafa
 STAGE  := tools/stage.sh
-CELLS  := CGEN_X1
+CELLS  := CGEN_X1 MUX2_TG_X1
 
-.PHONY: all install cells cell test check signoff template clean
+.PHONY: all install cells cell test study check signoff template clean
 
 all: cells
 
@@ -54,11 +54,18 @@ test: install
 	cargo test --release --locked --quiet --lib --manifest-path plafa/Cargo.toml
 	$(PY) -m pytest -q tests
 
+# placement model against exhaustive search: generated cases and every library cell
+STUDY_CASES := $(sort $(wildcard tests/cases/placement/*.cdl)) $(sort $(wildcard cells/*.cdl))
+
+study: install
+	$(PLAFA) study doc/reports/placement_vs_exhaustive.rst $(STUDY_CASES) --python $(PY) --jobs $(JOBS)
+
 signoff: all
 	signoff run signoff/core.toml -j $(JOBS)
 
 check: all
 	$(STAGE) unit-tests $(MAKE) --no-print-directory test
+	$(STAGE) study $(MAKE) --no-print-directory study
 	$(STAGE) signoff $(MAKE) --no-print-directory signoff
 
 clean:

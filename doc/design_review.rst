@@ -92,8 +92,10 @@ The twelve findings of the review are listed in the table below.
      - Plain enumeration serves up to five devices a strip. At six, a search
        memoised on the placed devices and the last column is used, and both
        must agree on every case of five.
-     - Not covered yet, because the exhaustive search and its study do not
-       exist (``todo:study:exhaustive_width``).
+     - ``exhaustive::tests`` (both searches agree on every study case of
+       five or fewer devices a strip, limits and empty netlists refused).
+       The study of ``make study`` in CI, reported in the placement against
+       exhaustive search report.
    * - 7
      - Verilog delays copied from a rebuilt Liberty change in the last digit
        while signoff compares Verilog exactly. A newer CP-SAT may return the
@@ -203,8 +205,10 @@ most 1.09 um), the supply straps cross only the outermost rows and the channel
 holds two poly-contact rows. The plan takes that geometry, poses routing as a
 feasibility model that accepts a hint, and has the drawing fill same-net
 notches and small pads (M1.b, M1.d). The hint router is not built yet
-(``todo:tool:heuristic_router``), so CGEN_X1 is routed by CP-SAT alone, and
-the mirror adder's routing is not covered yet (``todo:cell:FA_MIR_X1``).
+(``todo:tool:router_convergence``): it hints CGEN_X1, but converges on
+neither transmission-gate cell, so MUX2_TG_X1 is routed by CP-SAT alone and
+XOR2_TG_X1 is not routed (``todo:cell:XOR2_TG_X1``). The mirror adder's
+routing is not covered yet (``todo:cell:FA_MIR_X1``).
 
 3. Second review
 ================

@@ -146,7 +146,19 @@ pub fn build(cell: &str, inputs: &Inputs) -> Result<(CellLayout, Report)> {
         let (rmodel, nets) = route::model(&problem, &grid, &fp, spaces)?;
         println!("{}: routing model {} variables, {} rows", cell, rmodel.num_vars(), rmodel.num_rows());
         let rfile = models.join(format!("route_{}.lp", attempt));
-        let (outcome, rsolution) = inputs.runner.solve(&rmodel, &rfile, "route", &format!("route_{}", cell), None)?;
+        let hint = crate::hint::hint(&problem, &grid, &fp, spaces, &rmodel, &nets);
+        match &hint {
+            Some((values, seed, iterations)) => println!(
+                "{}: negotiated-congestion router: routed with seed {} in {} iterations, handed to the model as a hint that breaks {} of its rows",
+                cell,
+                seed,
+                iterations,
+                rmodel.violations(values).len()
+            ),
+            None => println!("{}: negotiated-congestion router: no routing with any seed, the model is solved without a hint", cell),
+        }
+        let (outcome, rsolution) =
+            inputs.runner.solve(&rmodel, &rfile, "route", &format!("route_{}", cell), hint.as_ref().map(|h| &h.0))?;
         let Some(rsolution) = rsolution.filter(|_| outcome == Outcome::Solved) else {
             println!("{}: retry {}: placement above is unroutable, excluded with its flip twins", cell, attempt + 1);
             cuts.push(place::cut_of(&placement));

@@ -206,11 +206,41 @@ pub fn draw(
         }
     }
 
-    // same-net notches and the Metal1 minimum area
+    // neighbouring nodes of one net that the route left apart are joined by a wire
+    for (net, route) in &routing.nets {
+        let nodes: BTreeSet<(usize, usize)> = route.m1_nodes.iter().copied().collect();
+        let joined: BTreeSet<((usize, usize), (usize, usize))> = route.m1_edges.iter().copied().collect();
+        let vias: BTreeSet<(usize, usize)> = route.vias.iter().copied().collect();
+        let contacts: BTreeSet<(usize, usize)> = route.contacts.iter().copied().collect();
+        let drawn = |(x, r): (usize, usize)| {
+            let half = if vias.contains(&(x, r)) {
+                fp.via_pad_m1
+            } else if contacts.contains(&(x, r)) {
+                fp.contact_pad
+            } else {
+                fp.wire
+            };
+            at(xs[x], rows[r], half)
+        };
+        for &(x, r) in &nodes {
+            for next in [(x + 1, r), (x, r + 1)] {
+                if nodes.contains(&next) && !joined.contains(&((x, r), next)) && !joined.contains(&(next, (x, r))) {
+                    if drawn((x, r)).distance(&drawn(next)) < stack.m1_space as f64 {
+                        let a = at(xs[x], rows[r], fp.wire);
+                        c.add(Layer::Metal1, a.union(&at(xs[next.0], rows[next.1], fp.wire)), Some(net));
+                    }
+                }
+            }
+        }
+    }
+
+    // same-net notches and the minimum areas; growth may open notches, so fill again
     fill_notches(&mut c, Layer::Metal1, stack.m1_space);
     fill_notches(&mut c, Layer::Metal2, stack.m2_space);
     grow_small_metal(&mut c, Layer::Metal1, m1_area, stack.m1_width, stack.m1_space, w)?;
     grow_small_metal(&mut c, Layer::Metal2, m2_area, stack.m2_width, stack.m2_space, w)?;
+    fill_notches(&mut c, Layer::Metal1, stack.m1_space);
+    fill_notches(&mut c, Layer::Metal2, stack.m2_space);
 
     // pins in the schematic's port order
     let mut pins = Vec::new();

@@ -85,6 +85,33 @@ impl Model {
         *self.objective.entry(v).or_insert(0) += weight;
     }
 
+    /// Names of the rows and bounds that an assignment breaks; a missing value counts as broken.
+    pub fn violations(&self, values: &BTreeMap<String, i64>) -> Vec<String> {
+        let mut out = Vec::new();
+        let value: Vec<Option<i64>> = self.vars.iter().map(|(n, _, _)| values.get(n).copied()).collect();
+        for (i, (name, lo, hi)) in self.vars.iter().enumerate() {
+            match value[i] {
+                Some(v) if v >= *lo && v <= *hi => {}
+                _ => out.push(format!("bounds of {}", name)),
+            }
+        }
+        for (name, terms, sense, rhs) in &self.rows {
+            let mut sum = 0;
+            for &(c, v) in terms {
+                sum += c * value[v].unwrap_or(0);
+            }
+            let ok = match sense {
+                Sense::Le => sum <= *rhs,
+                Sense::Ge => sum >= *rhs,
+                Sense::Eq => sum == *rhs,
+            };
+            if !ok {
+                out.push(name.clone());
+            }
+        }
+        out
+    }
+
     pub fn to_lp(&self) -> String {
         let mut out = String::new();
         out.push_str("min:");
@@ -135,5 +162,11 @@ mod tests {
         assert!(text.contains("c_2: + 1 y <= 1;"));
         assert!(text.contains("0 <= x_a <= 3;"));
         assert!(text.contains("int x_a, y;"));
+        let good: BTreeMap<String, i64> = [("x_a".to_string(), 0), ("y".to_string(), 1)].into();
+        assert_eq!(m.violations(&good), vec!["c".to_string()]);
+        let fine: BTreeMap<String, i64> = [("x_a".to_string(), 1), ("y".to_string(), 1)].into();
+        assert!(m.violations(&fine).is_empty());
+        let short: BTreeMap<String, i64> = [("x_a".to_string(), 4)].into();
+        assert_eq!(m.violations(&short), vec!["bounds of x_a".to_string(), "bounds of y".to_string()]);
     }
 }

@@ -4,11 +4,14 @@
 
 use plafa::build::{build, rules_path, write_views, Inputs, KIT};
 use plafa::solver::Runner;
+use plafa::study::StudyInputs;
 use plafa::template::Template;
 use std::path::PathBuf;
 use std::process::ExitCode;
 
 const USAGE: &str = "usage: plafa build CELL [--kit NAME] [--cells DIR] [--template FILE] [--out DIR]
+                    [--python EXE] [--solver FILE] [--limits FILE]
+       plafa study REPORT CDL... [--kit NAME] [--template FILE] [--out DIR] [--pending FILE] [--jobs N]
                     [--python EXE] [--solver FILE] [--limits FILE]";
 
 fn main() -> ExitCode {
@@ -23,10 +26,14 @@ fn main() -> ExitCode {
 }
 
 fn run(args: &[String]) -> Result<(), String> {
-    if args.len() < 2 || args[0] != "build" {
+    if args.len() < 2 || (args[0] != "build" && args[0] != "study") {
         return Err(USAGE.to_string());
     }
+    let study = args[0] == "study";
     let cell = args[1].clone();
+    let mut files: Vec<PathBuf> = Vec::new();
+    let mut pending = PathBuf::from("signoff/pending");
+    let mut jobs = 1usize;
     let mut kit = KIT.to_string();
     let mut cells = PathBuf::from("cells");
     let mut template = PathBuf::from("tech/sg13g2_template.toml");
@@ -36,6 +43,10 @@ fn run(args: &[String]) -> Result<(), String> {
     let mut limits = PathBuf::from("solver/limits.toml");
     let mut rest = args[2..].iter();
     while let Some(flag) = rest.next() {
+        if study && !flag.starts_with("--") {
+            files.push(flag.into());
+            continue;
+        }
         let value = rest.next().ok_or_else(|| format!("{} needs a value\n{}", flag, USAGE))?;
         match flag.as_str() {
             "--kit" => kit = value.clone(),
@@ -45,10 +56,29 @@ fn run(args: &[String]) -> Result<(), String> {
             "--python" => python = value.into(),
             "--solver" => script = value.into(),
             "--limits" => limits = value.into(),
+            "--pending" => pending = value.into(),
+            "--jobs" => jobs = value.parse().map_err(|_| format!("--jobs takes a count, not {}", value))?,
             _ => return Err(format!("unknown option {}\n{}", flag, USAGE)),
         }
     }
     let pdk = std::env::var("PDK_ROOT").map_err(|_| "PDK_ROOT is not set".to_string())?;
+    if study {
+        let inputs = StudyInputs {
+            cdl: files,
+            rules: rules_path(&PathBuf::from(pdk), &kit).map_err(|e| e.to_string())?,
+            template,
+            work: out.join("study"),
+            report: PathBuf::from(cell),
+            pending,
+            runner: Runner { python, script, limits },
+            jobs,
+        };
+        let start = std::time::Instant::now();
+        let cases = plafa::study::study(&inputs).map_err(|e| e.to_string())?;
+        let hits = cases.iter().filter(|c| c.hit()).count();
+        println!("study: {} of {} cases at exhaustive width; {:.1} s", hits, cases.len(), start.elapsed().as_secs_f64());
+        return Ok(());
+    }
     let inputs = Inputs {
         cdl: cells.join(format!("{}.cdl", cell)),
         description: cells.join(format!("{}.toml", cell)),

@@ -218,7 +218,43 @@ struct Builder {
     occ: BTreeMap<(NodeLayer, usize, usize, usize), usize>,
 }
 
-fn node_name(layer: NodeLayer, x: usize, r: usize) -> String {
+/// One edge of the grid graph between two nodes (layer, x index, row).
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Edge {
+    pub kind: EdgeKind,
+    pub a: (NodeLayer, usize, usize),
+    pub b: (NodeLayer, usize, usize),
+}
+
+/// Every edge of the grid graph, in the order the model numbers them.
+pub fn grid_edges(grid: &Grid) -> Vec<Edge> {
+    let nx = grid.xs.len();
+    let nr = grid.rows.len();
+    let is_track: BTreeSet<usize> = grid.tracks.iter().copied().collect();
+    let mut edges = Vec::new();
+    for r in 0..nr {
+        for x in 0..nx {
+            if x + 1 < nx {
+                edges.push(Edge { kind: EdgeKind::Metal1, a: (NodeLayer::Metal1, x, r), b: (NodeLayer::Metal1, x + 1, r) });
+            }
+            if r + 1 < nr {
+                edges.push(Edge { kind: EdgeKind::Metal1, a: (NodeLayer::Metal1, x, r), b: (NodeLayer::Metal1, x, r + 1) });
+            }
+            if is_track.contains(&x) {
+                edges.push(Edge { kind: EdgeKind::Via1, a: (NodeLayer::Metal1, x, r), b: (NodeLayer::Metal2, x, r) });
+                if r + 1 < nr {
+                    edges.push(Edge { kind: EdgeKind::Metal2, a: (NodeLayer::Metal2, x, r), b: (NodeLayer::Metal2, x, r + 1) });
+                }
+                if let Some(&next) = grid.tracks.iter().find(|&&t| t > x) {
+                    edges.push(Edge { kind: EdgeKind::Metal2, a: (NodeLayer::Metal2, x, r), b: (NodeLayer::Metal2, next, r) });
+                }
+            }
+        }
+    }
+    edges
+}
+
+pub fn node_name(layer: NodeLayer, x: usize, r: usize) -> String {
     format!("{}_x{}_r{}", if layer == NodeLayer::Metal1 { "m1" } else { "m2" }, x, r)
 }
 
@@ -268,33 +304,7 @@ pub fn model(problem: &Problem, grid: &Grid, fp: &Footprints, spaces: (i64, i64,
         }
     }
 
-    // edges of the grid graph
-    #[derive(Clone, Copy)]
-    struct Edge {
-        kind: EdgeKind,
-        a: (NodeLayer, usize, usize),
-        b: (NodeLayer, usize, usize),
-    }
-    let mut edges = Vec::new();
-    for r in 0..nr {
-        for x in 0..nx {
-            if x + 1 < nx {
-                edges.push(Edge { kind: EdgeKind::Metal1, a: (NodeLayer::Metal1, x, r), b: (NodeLayer::Metal1, x + 1, r) });
-            }
-            if r + 1 < nr {
-                edges.push(Edge { kind: EdgeKind::Metal1, a: (NodeLayer::Metal1, x, r), b: (NodeLayer::Metal1, x, r + 1) });
-            }
-            if is_track.contains(&x) {
-                edges.push(Edge { kind: EdgeKind::Via1, a: (NodeLayer::Metal1, x, r), b: (NodeLayer::Metal2, x, r) });
-                if r + 1 < nr {
-                    edges.push(Edge { kind: EdgeKind::Metal2, a: (NodeLayer::Metal2, x, r), b: (NodeLayer::Metal2, x, r + 1) });
-                }
-                if let Some(&next) = grid.tracks.iter().find(|&&t| t > x) {
-                    edges.push(Edge { kind: EdgeKind::Metal2, a: (NodeLayer::Metal2, x, r), b: (NodeLayer::Metal2, next, r) });
-                }
-            }
-        }
-    }
+    let edges = grid_edges(grid);
 
     // per net: edge use, flows from the first terminal to every other and to two access points
     let ports: BTreeSet<&String> = problem.ports.iter().filter(|p| !Problem::is_supply(p)).collect();
@@ -565,12 +575,22 @@ pub fn model(problem: &Problem, grid: &Grid, fp: &Footprints, spaces: (i64, i64,
                         }
                     }
                     if let Some(list) = m2_pad_use.get(&(xa, ra)) {
-                        if rect_at(grid.xs[xa], grid.rows[ra], fp.via_pad_m2).distance(&base_b) < m2_space as f64 {
+                        let pad_a = rect_at(grid.xs[xa], grid.rows[ra], fp.via_pad_m2);
+                        if pad_a.distance(&base_b) < m2_space as f64 {
                             for &(n, v) in list {
                                 let mut t = vec![(1, v)];
                                 t.extend(nb.iter().filter(|(m, _)| *m != n).map(|&(_, w)| (1, w)));
                                 if t.len() > 1 {
                                     b.m.row(&format!("M2_b_via_{}_{}", node_name(NodeLayer::Metal2, xa, ra), node_name(NodeLayer::Metal2, xb, rb)), &t, Sense::Le, 1);
+                                }
+                            }
+                        } else if pad_a.distance(&rect_at(grid.xs[xb], grid.rows[rb], fp.via_pad_m2)) < m2_space as f64 {
+                            // two via pads of different nets, each clear of the other's wire
+                            for &(n, v) in list {
+                                for &(m, w) in m2_pad_use.get(&(xb, rb)).map(|l| l.as_slice()).unwrap_or(&[]) {
+                                    if m != n {
+                                        b.m.row(&format!("M2_b_pads_{}_{}", node_name(NodeLayer::Metal2, xa, ra), node_name(NodeLayer::Metal2, xb, rb)), &[(1, v), (1, w)], Sense::Le, 1);
+                                    }
                                 }
                             }
                         }
@@ -738,6 +758,23 @@ mod tests {
             let tracks: Vec<i64> = grid.tracks.iter().map(|&i| grid.xs[i]).collect();
             assert_eq!(tracks, (1..sites).map(|k| 480 * k).collect::<Vec<_>>());
         }
+    }
+
+    #[test]
+    fn router_hint_satisfies_the_model() {
+        let (problem, stack, placement) = inverter(3);
+        let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT");
+        let rules = crate::rules::Rules::load(std::path::Path::new(&format!(
+            "{}/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",
+            pdk
+        )))
+        .unwrap();
+        let fp = Footprints::new(&stack, &rules).unwrap();
+        let grid = Grid::new(&problem, &stack, &placement, 480, 0).unwrap();
+        let spaces = (180, 210, 220);
+        let (m, nets) = model(&problem, &grid, &fp, spaces).unwrap();
+        let (values, _, _) = crate::hint::hint(&problem, &grid, &fp, spaces, &m, &nets).expect("an inverter routes");
+        assert_eq!(m.violations(&values), Vec::<String>::new());
     }
 
     #[test]

@@ -27,8 +27,12 @@ Every pin reaches two Metal2 tracks, and no signal metal comes near the cell's
 side edges. Both models are written as LP files and solved by CP-SAT through
 `solver/solve.py`, which accepts only a proved optimum of a placement model and
 a satisfying assignment of a routing model, within a limit of deterministic work
-from `solver/limits.toml`. An unroutable placement is cut away with its flip
-twins and placement is solved again, up to a retry count set for each cell.
+from `solver/limits.toml`. Before the routing model is solved, a
+negotiated-congestion router searches the same grid with a fixed list of
+seeds, and a routing it finds is handed to CP-SAT as a hint; the model's
+assignment is always the route. An unroutable placement is cut away with its
+flip twins and placement is solved again, up to a retry count set for each
+cell.
 
 The solved cell is drawn in integer nanometres, checked by plafa's own rule
 checker before and after routing, and written as GDS (gds21) and LEF. Each
@@ -43,10 +47,12 @@ they need: a Python virtual environment in `.venv` with the pinned packages of
 | Command      | What it does                                                                 |
 |--------------|------------------------------------------------------------------------------|
 | `make`       | builds every cell and view: `build/gds/CELL.gds`, `build/lef/CELL.lef`       |
-| `make check` | unit tests (cargo test, pytest), then the whole sign-off of `signoff/core.toml` |
+| `make check` | unit tests (cargo test, pytest), the placement study, then the whole sign-off of `signoff/core.toml` |
 
 `make cell CELL=NAME` rebuilds one cell, and `make template` measures the row
-template again from the kit. The environment must give `PDK_ROOT` (the kit is
+template again from the kit. `make study` holds the placement model to an
+exhaustive search on the generated cases in `tests/cases/placement` and on
+every library cell, and writes its report to `doc/reports`. The environment must give `PDK_ROOT` (the kit is
 `$PDK_ROOT/ihp-sg13g2`) and `PYTHON_EXE` (a Python with KLayout's module).
 
 ## 3. Sign-off
