@@ -9,7 +9,7 @@ VENV   := .venv
 PY     := $(VENV)/bin/python
 PLAFA  := plafa/target/release/plafa
 STAGE  := tools/stage.sh
-CELLS  := CGEN_X1 MUX2_TG_X1
+CELLS  := CGEN_X1 MUX2_TG_X1 XOR2_TG_X1
 
 .PHONY: all install cells cell test study check signoff template clean
 

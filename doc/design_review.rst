@@ -204,11 +204,11 @@ rail (NMOS bottom at 0.48 um by pSD.j, PMOS top at 3.30 um by pSD.i, PMOS at
 most 1.09 um), the supply straps cross only the outermost rows and the channel
 holds two poly-contact rows. The plan takes that geometry, poses routing as a
 feasibility model that accepts a hint, and has the drawing fill same-net
-notches and small pads (M1.b, M1.d). The hint router is not built yet
+notches and small pads (M1.b, M1.d). The hint router is built but weak
 (``todo:tool:router_convergence``): it hints CGEN_X1, but converges on
-neither transmission-gate cell, so MUX2_TG_X1 is routed by CP-SAT alone and
-XOR2_TG_X1 is not routed (``todo:cell:XOR2_TG_X1``). The mirror adder's
-routing is not covered yet (``todo:cell:FA_MIR_X1``).
+neither transmission-gate cell, so CP-SAT routes MUX2_TG_X1 and XOR2_TG_X1
+alone. The mirror adder's routing is not covered yet
+(``todo:cell:FA_MIR_X1``).
 
 3. Second review
 ================
