@@ -11,7 +11,7 @@ PLAFA  := plafa/target/release/plafa
 STAGE  := tools/stage.sh
 CELLS  := CGEN_X1 MUX2_TG_X1 XOR2_TG_X1
 
-.PHONY: all install cells cell test study check signoff template clean
+.PHONY: all install cells cell test study check signoff template srpl-schematic clean
 
 all: cells
 
@@ -45,6 +45,13 @@ cell: $(PLAFA) $(VENV)/installed
 # the row template, measured again from the kit
 template:
 	$$PYTHON_EXE tech/extract_template.py
+
+# FA_SRPL_X1's schematic through every input vector at the slow corner
+srpl-schematic:
+	mkdir -p build/bench
+	sed 's/^M/X/' cells/FA_SRPL_X1.cdl > build/bench/FA_SRPL_X1.spice
+	cp $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/bench/
+	cd build/bench && PDK=ihp-sg13g2 ngspice -b ../../bench/fa_srpl_schematic.sp
 
 # ---------------------------------------------------------------------------
 # checks
