@@ -431,8 +431,7 @@ mod tests {
     use crate::build::rule_value;
     use crate::netlist::parse_cdl;
     use crate::place::Column;
-    use crate::rules::Rules;
-    use crate::stack::tests::kit_stack;
+    use crate::stack::tests::{kit, kit_stack};
     use crate::stack::Gap;
 
     // Devices for the gap cases: a series pair on n1, a contacted share on Y, a step on n2.
@@ -440,18 +439,6 @@ mod tests {
         MN0 n1 A VSS VSS sg13_lv_nmos w=420n l=130n\nMN1 Y B n1 VSS sg13_lv_nmos w=420n l=130n\n\
         MN2 Y C VSS VSS sg13_lv_nmos w=420n l=130n\nMN3 n2 D VSS VSS sg13_lv_nmos w=420n l=130n\n\
         MN4 Y E n2 VSS sg13_lv_nmos w=300n l=130n\nMP0 Y E VDD VDD sg13_lv_pmos w=600n l=130n\n.ENDS\n";
-
-    fn kit() -> (Rules, Template) {
-        let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT");
-        let rules = Rules::load(std::path::Path::new(&format!(
-            "{}/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",
-            pdk
-        )))
-        .unwrap();
-        let root = concat!(env!("CARGO_MANIFEST_DIR"), "/..");
-        let template = Template::load(std::path::Path::new(&format!("{}/tech/sg13g2_template.toml", root))).unwrap();
-        (rules, template)
-    }
 
     /// Rules broken by a drawing of the given columns: (nmos, pmos, pad high) and the pitches between them.
     fn broken(columns: &Columns, pitches: &[i64], shared: &[bool]) -> Vec<String> {

@@ -5,7 +5,7 @@
 use crate::geom::Rect;
 use crate::lp::Model;
 use crate::place::Problem;
-use crate::route::{grid_edges, node_name, EdgeKind, Footprints, Grid, NodeLayer};
+use crate::route::{access_name, contact_name, grid_edges, occ_name, use_name, EdgeKind, Footprints, Grid, NodeLayer};
 use std::cmp::Reverse;
 use std::collections::{BTreeMap, BTreeSet, BinaryHeap};
 
@@ -78,8 +78,7 @@ impl Graph {
             g.adj[b].push((a, e, cost));
             g.edge_ends.push((a, b, edge.kind));
         }
-        let rect = |layer: NodeLayer, x: usize, r: usize, half: (i64, i64)| -> Rect {
-            let _ = layer;
+        let rect = |x: usize, r: usize, half: (i64, i64)| -> Rect {
             Rect::new(grid.xs[x] - half.0, grid.rows[r] - half.1, grid.xs[x] + half.0, grid.rows[r] + half.1)
         };
         for i in 0..2 {
@@ -99,21 +98,21 @@ impl Graph {
                     continue;
                 }
                 let (_, ux, ur) = g.at(u);
-                let other = rect(layer, ux, ur, wire);
-                if rect(layer, x, r, wire).distance(&other) < space as f64 {
+                let other = rect(ux, ur, wire);
+                if rect(x, r, wire).distance(&other) < space as f64 {
                     g.near_wire[v].push(u);
                 }
-                if layer == NodeLayer::Metal1 && rect(layer, x, r, fp.contact_pad).distance(&other) < space as f64 {
+                if layer == NodeLayer::Metal1 && rect(x, r, fp.contact_pad).distance(&other) < space as f64 {
                     g.near_pad[v].push(u);
                 }
-                if rect(layer, x, r, via).distance(&other) < space as f64 {
+                if rect(x, r, via).distance(&other) < space as f64 {
                     g.near_via[v].push(u);
                 }
                 if layer == NodeLayer::Metal1 {
                     let pads = [fp.contact_pad, fp.via_pad_m1];
                     for i in 0..2 {
                         for j in 0..2 {
-                            if rect(layer, x, r, pads[i]).distance(&rect(layer, ux, ur, pads[j])) < space as f64 {
+                            if rect(x, r, pads[i]).distance(&rect(ux, ur, pads[j])) < space as f64 {
                                 g.pad_pad[i][j][v].push(u);
                             }
                         }
@@ -490,30 +489,28 @@ pub fn hint(problem: &Problem, grid: &Grid, fp: &Footprints, spaces: (i64, i64, 
 /// Every variable of the model, set from the routed trees.
 fn values(router: &Router, grid: &Grid, model: &Model, nets: &[String]) -> BTreeMap<String, i64> {
     let g = router.g;
+    let edges = grid_edges(grid);
     let mut ones: BTreeSet<String> = BTreeSet::new();
-    let name = |v: Node| {
-        let (l, x, r) = g.at(v);
-        node_name(l, x, r)
-    };
     for (n, tree) in router.trees.iter().enumerate() {
         let net = &nets[n];
         if tree.contacts.is_empty() {
             continue;
         }
         for &v in &tree.nodes {
-            ones.insert(format!("occ_{}_{}", name(v), net));
+            let (l, x, r) = g.at(v);
+            ones.insert(occ_name(l, x, r, net));
         }
         for &e in &tree.edges {
-            let (a, b, _) = g.edge_ends[e];
-            ones.insert(format!("use_{}_{}_{}_{}", net, e, name(a), name(b)));
+            ones.insert(use_name(net, e, &edges[e]));
         }
         let terms = &router.terms[n];
         for (i, &t) in terms.iter().enumerate() {
             let (_, _, r) = g.at(tree.contacts[i]);
-            ones.insert(format!("contact_{}_{}_r{}", net, grid.terminals[t].name, r));
+            ones.insert(contact_name(net, &grid.terminals[t].name, r));
         }
         for (a, &v) in tree.access.iter().enumerate() {
-            ones.insert(format!("access{}_{}_{}", a, net, name(v)));
+            let (_, x, r) = g.at(v);
+            ones.insert(access_name(a, net, x, r));
         }
         // flows along the tree from the first terminal's contact
         let root = tree.contacts[0];
@@ -547,7 +544,7 @@ fn values(router: &Router, grid: &Grid, model: &Model, nets: &[String]) -> BTree
         }
     }
     for (x, r, net) in &grid.fixed {
-        ones.insert(format!("occ_{}_{}", node_name(NodeLayer::Metal1, *x, *r), net));
+        ones.insert(occ_name(NodeLayer::Metal1, *x, *r, net));
     }
     let mut out = BTreeMap::new();
     for v in 0..model.num_vars() {

@@ -254,6 +254,23 @@ pub fn grid_edges(grid: &Grid) -> Vec<Edge> {
     edges
 }
 
+/// Variable names of the routing model, shared by the model, its decoder and the router's hint.
+pub fn occ_name(layer: NodeLayer, x: usize, r: usize, net: &str) -> String {
+    format!("occ_{}_{}", node_name(layer, x, r), net)
+}
+
+pub fn use_name(net: &str, e: usize, edge: &Edge) -> String {
+    format!("use_{}_{}_{}_{}", net, e, node_name(edge.a.0, edge.a.1, edge.a.2), node_name(edge.b.0, edge.b.1, edge.b.2))
+}
+
+pub fn contact_name(net: &str, terminal: &str, r: usize) -> String {
+    format!("contact_{}_{}_r{}", net, terminal, r)
+}
+
+pub fn access_name(a: usize, net: &str, x: usize, r: usize) -> String {
+    format!("access{}_{}_{}", a, net, node_name(NodeLayer::Metal1, x, r))
+}
+
 pub fn node_name(layer: NodeLayer, x: usize, r: usize) -> String {
     format!("{}_x{}_r{}", if layer == NodeLayer::Metal1 { "m1" } else { "m2" }, x, r)
 }
@@ -284,7 +301,7 @@ pub fn model(problem: &Problem, grid: &Grid, fp: &Footprints, spaces: (i64, i64,
                 if supply && fixed.get(&(x, r)) != Some(&n) {
                     continue;
                 }
-                let v = b.m.bin(&format!("occ_{}_{}", node_name(NodeLayer::Metal1, x, r), net));
+                let v = b.m.bin(&occ_name(NodeLayer::Metal1, x, r, net));
                 if supply {
                     b.m.row(&format!("strap_{}_{}", net, node_name(NodeLayer::Metal1, x, r)), &[(1, v)], Sense::Eq, 1);
                 }
@@ -295,7 +312,7 @@ pub fn model(problem: &Problem, grid: &Grid, fp: &Footprints, spaces: (i64, i64,
             if is_track.contains(&x) {
                 let mut one = Vec::new();
                 for (n, net) in nets.iter().enumerate().filter(|(_, net)| !Problem::is_supply(net)) {
-                    let v = b.m.bin(&format!("occ_{}_{}", node_name(NodeLayer::Metal2, x, r), net));
+                    let v = b.m.bin(&occ_name(NodeLayer::Metal2, x, r, net));
                     b.occ.insert((NodeLayer::Metal2, x, r, n), v);
                     one.push((1, v));
                 }
@@ -332,7 +349,7 @@ pub fn model(problem: &Problem, grid: &Grid, fp: &Footprints, spaces: (i64, i64,
                 use_var.push(None);
                 continue;
             };
-            let u = b.m.bin(&format!("use_{}_{}_{}_{}", net, e, node_name(edge.a.0, edge.a.1, edge.a.2), node_name(edge.b.0, edge.b.1, edge.b.2)));
+            let u = b.m.bin(&use_name(net, e, edge));
             b.m.row(&format!("use_ends_a_{}_{}", net, e), &[(1, u), (-1, oa)], Sense::Le, 0);
             b.m.row(&format!("use_ends_b_{}_{}", net, e), &[(1, u), (-1, ob)], Sense::Le, 0);
             incident.entry((edge.a.0, edge.a.1, edge.a.2, n)).or_default().push(u);
@@ -352,7 +369,7 @@ pub fn model(problem: &Problem, grid: &Grid, fp: &Footprints, spaces: (i64, i64,
             let mut cands = Vec::new();
             for &r in &t.rows {
                 let Some(&o) = b.occ.get(&(NodeLayer::Metal1, x, r, n)) else { continue };
-                let c = b.m.bin(&format!("contact_{}_{}_r{}", net, t.name, r));
+                let c = b.m.bin(&contact_name(net, &t.name, r));
                 b.m.row(&format!("contact_on_net_{}_{}_r{}", net, t.name, r), &[(1, c), (-1, o)], Sense::Le, 0);
                 pad_use.entry((x, r)).or_default().push((n, c));
                 incident.entry((NodeLayer::Metal1, x, r, n)).or_default().push(c);
@@ -381,7 +398,7 @@ pub fn model(problem: &Problem, grid: &Grid, fp: &Footprints, spaces: (i64, i64,
                 for &x in &grid.tracks {
                     for r in 0..nr {
                         if let Some(&o) = b.occ.get(&(NodeLayer::Metal1, x, r, n)) {
-                            let v = b.m.bin(&format!("access{}_{}_{}", a, net, node_name(NodeLayer::Metal1, x, r)));
+                            let v = b.m.bin(&access_name(a, net, x, r));
                             b.m.row(&format!("access_on_net{}_{}_x{}_r{}", a, net, x, r), &[(1, v), (-1, o)], Sense::Le, 0);
                             list.push((x, r, v));
                             via_pad_use.entry((x, r)).or_default().push((n, v));
@@ -622,61 +639,47 @@ pub fn decode(grid: &Grid, m: &Model, nets: &[String], values: &BTreeMap<String,
         key.and_then(|k| values.get(&k).copied()).unwrap_or(0) == 1
     };
     let mut out = BTreeMap::new();
-    let nx = grid.xs.len();
     let nr = grid.rows.len();
-    let is_track: BTreeSet<usize> = grid.tracks.iter().copied().collect();
+    let edges = grid_edges(grid);
     for net in nets.iter().filter(|n| !Problem::is_supply(n)) {
         let mut route = NetRoute::default();
         for t in grid.terminals.iter().filter(|t| &t.net == net) {
             let x = grid.xs.binary_search(&t.x).unwrap();
             for &r in &t.rows {
-                if on(format!("contact_{}_{}_r{}", net, t.name, r)) {
+                if on(contact_name(net, &t.name, r)) {
                     route.contacts.push((x, r));
                 }
             }
         }
-        // edges by name prefix scan
-        for v in 0..m.num_vars() {
-            let name = m.name(v);
-            let prefix = format!("use_{}_", crate::lp::ident(net));
-            if !name.starts_with(&prefix) || values.get(name).copied().unwrap_or(0) != 1 {
+        // edges by index, so that one net's name being the start of another's cannot mix them
+        for (e, edge) in edges.iter().enumerate() {
+            if !on(use_name(net, e, edge)) {
                 continue;
             }
-            let rest = &name[prefix.len()..];
-            let parts: Vec<&str> = rest.split('_').collect();
-            // e, la, xa, ra, lb, xb, rb
-            if parts.len() != 7 {
-                return Err(Error::new(format!("routing solution: cannot read edge {}", name)));
-            }
-            let num = |s: &str, p: char| -> Result<usize> {
-                s.strip_prefix(p).and_then(|v| v.parse().ok()).ok_or_else(|| Error::new(format!("routing solution: cannot read {}", name)))
-            };
-            let a = (parts[1], num(parts[2], 'x')?, num(parts[3], 'r')?);
-            let bnode = (parts[4], num(parts[5], 'x')?, num(parts[6], 'r')?);
-            match (a.0, bnode.0) {
-                ("m1", "m1") => route.m1_edges.push(((a.1, a.2), (bnode.1, bnode.2))),
-                ("m2", "m2") => route.m2_edges.push(((a.1, a.2), (bnode.1, bnode.2))),
-                ("m1", "m2") => route.vias.push((a.1, a.2)),
-                _ => return Err(Error::new(format!("routing solution: unknown edge {}", name))),
+            let (a, b) = ((edge.a.1, edge.a.2), (edge.b.1, edge.b.2));
+            match edge.kind {
+                EdgeKind::Metal1 => route.m1_edges.push((a, b)),
+                EdgeKind::Metal2 => route.m2_edges.push((a, b)),
+                EdgeKind::Via1 => route.vias.push(a),
             }
         }
         for a in 0..2 {
             for &x in &grid.tracks {
                 for r in 0..nr {
-                    if on(format!("access{}_{}_{}", a, net, node_name(NodeLayer::Metal1, x, r))) {
+                    if on(access_name(a, net, x, r)) {
                         route.access.push((x, r));
                     }
                 }
             }
         }
-        prune(&mut route, nx, nr, &is_track);
+        prune(&mut route);
         out.insert(net.clone(), route);
     }
     let mut pad_rows = BTreeMap::new();
     for t in grid.terminals.iter().filter(|t| t.gate) {
         let k: usize = t.name.trim_start_matches("gate_k").parse().map_err(|_| Error::new("bad gate terminal name"))?;
         for &r in &t.rows {
-            if on(format!("contact_{}_{}_r{}", t.net, t.name, r)) {
+            if on(contact_name(&t.net, &t.name, r)) {
                 pad_rows.insert(k, r);
             }
         }
@@ -688,7 +691,7 @@ pub fn decode(grid: &Grid, m: &Model, nets: &[String], values: &BTreeMap<String,
 }
 
 /// Keep only the metal joined to the net's contacts.
-fn prune(route: &mut NetRoute, _nx: usize, _nr: usize, _tracks: &BTreeSet<usize>) {
+fn prune(route: &mut NetRoute) {
     type Node = (u8, usize, usize);
     let mut adj: BTreeMap<Node, Vec<Node>> = BTreeMap::new();
     for &(a, b) in &route.m1_edges {
@@ -763,18 +766,34 @@ mod tests {
     #[test]
     fn router_hint_satisfies_the_model() {
         let (problem, stack, placement) = inverter(3);
-        let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT");
-        let rules = crate::rules::Rules::load(std::path::Path::new(&format!(
-            "{}/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",
-            pdk
-        )))
-        .unwrap();
+        let (rules, _) = crate::stack::tests::kit();
         let fp = Footprints::new(&stack, &rules).unwrap();
         let grid = Grid::new(&problem, &stack, &placement, 480, 0).unwrap();
         let spaces = (180, 210, 220);
         let (m, nets) = model(&problem, &grid, &fp, spaces).unwrap();
         let (values, _, _) = crate::hint::hint(&problem, &grid, &fp, spaces, &m, &nets).expect("an inverter routes");
         assert_eq!(m.violations(&values), Vec::<String>::new());
+    }
+
+    #[test]
+    fn decode_keeps_nets_whose_names_share_a_start_apart() {
+        // the output is A_N, whose name starts with the input's
+        let text = INVERTER.replace(" Y ", " A_N ").replace("Y:O", "A_N:O").replace("MN0 Y", "MN0 A_N").replace("MP0 Y", "MP0 A_N");
+        let subckt = parse_cdl(&text, "inv.cdl").unwrap().remove(0);
+        let problem = Problem::new(&subckt).unwrap();
+        let (_, stack, placement) = inverter(3);
+        let (rules, _) = crate::stack::tests::kit();
+        let fp = Footprints::new(&stack, &rules).unwrap();
+        let grid = Grid::new(&problem, &stack, &placement, 480, 0).unwrap();
+        let (m, nets) = model(&problem, &grid, &fp, (180, 210, 220)).unwrap();
+        let (values, _, _) = crate::hint::hint(&problem, &grid, &fp, (180, 210, 220), &m, &nets).expect("an inverter routes");
+        let routing = decode(&grid, &m, &nets, &values).unwrap();
+        for (net, route) in &routing.nets {
+            for &(x, r) in &route.m1_nodes {
+                assert_eq!(values[&occ_name(NodeLayer::Metal1, x, r, net)], 1, "{} at {},{}", net, x, r);
+            }
+        }
+        assert!(!routing.nets["A"].m1_nodes.is_empty() && !routing.nets["A_N"].m1_nodes.is_empty());
     }
 
     #[test]

@@ -189,15 +189,17 @@ impl Stack {
 pub mod tests {
     use super::*;
 
-    pub fn kit_stack() -> Stack {
-        let root = concat!(env!("CARGO_MANIFEST_DIR"), "/..");
+    /// The kit's rule values and the committed template, as the build reads them.
+    pub fn kit() -> (Rules, Template) {
         let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT");
-        let rules = Rules::load(std::path::Path::new(&format!(
-            "{}/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",
-            pdk
-        )))
-        .unwrap();
+        let rules = Rules::load(&crate::build::rules_path(std::path::Path::new(&pdk), crate::build::KIT).unwrap()).unwrap();
+        let root = concat!(env!("CARGO_MANIFEST_DIR"), "/..");
         let template = Template::load(std::path::Path::new(&format!("{}/tech/sg13g2_template.toml", root))).unwrap();
+        (rules, template)
+    }
+
+    pub fn kit_stack() -> Stack {
+        let (rules, template) = kit();
         Stack::new(&rules, &template, 130).unwrap()
     }
 
