@@ -136,12 +136,12 @@ pub fn build(cell: &str, inputs: &Inputs) -> Result<(CellLayout, Report)> {
         place::diffusion_check(&problem, &placement)?;
 
         // the devices alone go through the rule checker before any routing
-        let placed = draw::placed(&subckt, &problem, &stack, &template, &fp, &placement, &route::terminals(&problem, &stack, &placement), rules.area_nm2("M1.d")?)?;
+        let grid = Grid::new(&problem, &stack, &placement, template.tracks.metal2_pitch, template.tracks.metal2_offset)?;
+        let placed = draw::placed(&subckt, &problem, &stack, &template, &fp, &placement, &grid.terminals, rules.area_nm2("M1.d")?)?;
         write_shapes(&placed, &models.join("placed.txt"))?;
         rule_check(cell, &placed, &rules)?;
 
         // routing
-        let grid = Grid::new(&problem, &stack, &placement, template.tracks.metal2_pitch, template.tracks.metal2_offset)?;
         let spaces = (rules.nm("M1.b")?, rules.nm("M2.b")?, rules.nm("V1.b")?);
         let (rmodel, nets) = route::model(&problem, &grid, &fp, spaces)?;
         println!("{}: routing model {} variables, {} rows", cell, rmodel.num_vars(), rmodel.num_rows());
