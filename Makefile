@@ -10,10 +10,13 @@ PY     := $(VENV)/bin/python
 PLAFA  := plafa/target/release/plafa
 STAGE  := tools/stage.sh
 CELLS  := CGEN_X1 MUX2_TG_X1 XOR2_TG_X1
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+TYPICAL := typ_1p20V_25C
+LIBRARY := plafa_core
 
-.PHONY: all install cells cell test study check signoff template srpl-schematic clean
+.PHONY: all install cells cell views characterise publish test study check signoff template srpl-schematic clean
 
-all: cells
+all: cells views
 
 # ---------------------------------------------------------------------------
 # tools: the pinned Python environment and the generator
@@ -41,6 +44,45 @@ build/gds/%.gds build/lef/%.lef: cells/%.cdl cells/%.toml tech/sg13g2_template.t
 # one cell rebuilt whatever its age, as a fault's command does
 cell: $(PLAFA) $(VENV)/installed
 	$(PLAFA) build $(CELL) --python $(PY)
+
+# ---------------------------------------------------------------------------
+# views: extraction, characterisation, Liberty and Verilog
+# ---------------------------------------------------------------------------
+
+EXTRACTED := $(foreach c,$(CELLS),build/extracted/$(c).spice)
+CHAR_SRC  := char/characterise.py char/cellfunc.py char/spice.py signoff/kit.toml
+LIBS      := $(foreach k,$(CORNERS),$(foreach c,$(CELLS),build/views/lib/$(c)__$(k).lib) build/views/$(LIBRARY)_$(k).lib)
+VERILOG   := $(foreach c,$(CELLS),build/views/verilog/$(c).v)
+
+views: $(LIBS) $(VERILOG)
+
+build/extracted/%.spice: build/gds/%.gds build/lef/%.lef cells/%.cdl
+	signoff extract signoff/core.toml $*
+
+# every cell and corner in one pool of ngspice runs
+build/char/stamp: $(EXTRACTED) $(CHAR_SRC) $(foreach c,$(CELLS),cells/$(c).toml) $(VENV)/installed
+	$(PY) char/characterise.py $(CELLS) --jobs $(JOBS)
+	touch $@
+
+characterise: build/char/stamp
+
+$(LIBS) &: build/char/stamp char/liberty.py
+	$(PY) char/liberty.py $(CELLS) $(foreach k,$(CORNERS),--corner $(k)) --merged $(LIBRARY)
+
+# Verilog delays come from the committed typical Liberty, never the rebuilt one
+build/views/verilog/%.v: views/lib/%__$(TYPICAL).lib cells/%.cdl char/verilog.py char/libread.py
+	@mkdir -p $(@D)
+	$(PY) char/verilog.py --liberty $< --cell $* --out $@ \
+	    --ports "$$(awk 'toupper($$1) == ".SUBCKT" { for (i = 3; i <= NF; i++) if ($$i != "VDD" && $$i != "VSS") printf "%s ", $$i }' cells/$*.cdl)"
+
+# rebuilt views into views/, Liberty first because the Verilog reads it
+publish: $(LIBS) $(foreach c,$(CELLS),build/lef/$(c).lef)
+	mkdir -p views/lib views/lef views/verilog
+	cp build/views/lib/*.lib views/lib/
+	cp build/views/$(LIBRARY)_*.lib views/
+	cp $(foreach c,$(CELLS),build/lef/$(c).lef) views/lef/
+	$(MAKE) --no-print-directory $(VERILOG)
+	cp $(VERILOG) views/verilog/
 
 # the row template, measured again from the kit
 template:

@@ -48,8 +48,11 @@ The twelve findings of the review are listed in the table below.
        edges, on a 6 by 6 grid at the kit's bends. The side state is screened
        at one point, and the budget counts core-minutes for two and eight
        cores.
-     - Not covered yet, because the characteriser does not exist and its cost
-       cannot be measured (``todo:budget:ci_two_cores``).
+     - The characteriser runs every table of one arc in one deck and screens
+       side states at the centre point. CI prints the characterisation's
+       core-seconds for each cell and corner and the wall time and
+       core-seconds of every stage. The measured cost and the two-core
+       projection are in the characterisation cost report.
    * - 3
      - One limits file and one Liberty per corner for both configurations
        makes the core run sign off a Liberty of eleven cells while listing
@@ -59,9 +62,10 @@ The twelve findings of the review are listed in the table below.
      - The kit file holds only kind, kit and corners. Each configuration has
        its own limits, benches and Liberty, and the release configuration
        lists all eleven cells and the full block (385 junctions).
-     - Not covered yet, because the release configuration and every Liberty
-       file do not exist (``todo:check:release_signoff``,
-       ``todo:view:liberty_typ``).
+     - The core configuration signs off its own merged Liberty of exactly
+       its cells at each corner (``plafa_core_CORNER.lib``), and its rebuilt
+       entries name only its own views. The release configuration does not
+       exist yet (``todo:check:release_signoff``).
    * - 4
      - A pending row keyed to a configuration's check, written before its part
        exists, has nothing failing under it, and signoff fails such a row.
@@ -107,7 +111,9 @@ The twelve findings of the review are listed in the table below.
      - ``tests/solver/test_solve.py`` checks that two solves give equal
        values. Cargo.lock and the ortools pin are committed. The tie-break
        weights do not prove the optimum unique (``todo:check:unique_optimum``).
-       Signoff's rebuilt check is not configured yet (``todo:check:rebuilt``).
+       Signoff's rebuilt check holds the committed LEF, Liberty and Verilog
+       equal to the ones CI builds, and ``make views`` writes the Verilog from
+       the committed typical Liberty.
    * - 8
      - A cut that excludes one unroutable placement lets its mirror image and
        its flipped twins return with the same routing problem.
@@ -156,7 +162,11 @@ The twelve findings of the review are listed in the table below.
        swing with a DC operating point and the block's OpenSTA delay with a
        transistor-level run. Every worst pick is tested with the worst value
        first and last.
-     - Not covered yet, because no bench or block exists
+     - The characteriser's choice of the slowest side state is tested with
+       the slowest value first, last and in the middle, and its delay, slew,
+       pin capacitance, leakage and energy are tested against hand
+       calculations on known circuits (``tests/char``). The bench figures are
+       not covered yet, because no bench or block exists
        (``todo:check:power_hand_calc``, ``todo:check:delay_second_deck``,
        ``todo:check:swing_dc_point``, ``todo:check:worst_pick_order``,
        ``todo:study:block_critical_path``).

@@ -1,0 +1,165 @@
+# ============================================================================
+# test_characterise.py  --  characteriser against known circuits
+# ============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "char"))
+
+import cellfunc                                   # noqa: E402
+import characterise                               # noqa: E402
+import liberty                                    # noqa: E402
+import spice                                      # noqa: E402
+
+CASES = ROOT / "tests/cases/char"
+TYPICAL = spice.Corner("typ_1p20V_25C", "tt", 1.2, 25)
+RESISTANCE = 10e3
+
+
+def two_pin_cell(name):
+    """A one-input, one-output circuit from tests/cases/char, function X = A."""
+    return cellfunc.Cell(name, ["A"], ["X"], {"X": ("pin", "A")}, None, ["A", "X", "VDD", "VSS"])
+
+
+def job(tmp_path, name):
+    return characterise.Job(two_pin_cell(name), TYPICAL, CASES / f"{name}.spice", tmp_path / name, 1.0)
+
+
+# ----------------------------------------------------------------------------
+# Measurements against hand calculations
+# ----------------------------------------------------------------------------
+
+def test_rc_delay_and_slew(tmp_path):
+    # 10 kOhm into the table's load: t50 = RC ln 2, t20-80 = RC ln 4, for a ramp
+    # much shorter than RC
+    rc_job = job(tmp_path, "RC_10K")
+    arc = rc_job.cell.arcs()[0]
+    tables = rc_job.grid(arc, {"rise": {}, "fall": {}})
+    slew_index, load_index = 0, 3
+    rc = RESISTANCE * characterise.LOADS[load_index] * 1e-12 * 1e9
+    for edge in ("rise", "fall"):
+        delay = tables[f"{edge}_delay"][slew_index][load_index]
+        transition = tables[f"{edge}_slew"][slew_index][load_index]
+        assert delay == pytest.approx(rc * math.log(2), rel=0.01)
+        assert transition == pytest.approx(rc * math.log(4), rel=0.01)
+
+
+def test_pin_capacitance_is_charge_over_swing(tmp_path):
+    # 5 fF from A to ground and nothing else on the pin
+    pins = job(tmp_path, "CAP_5F").capacitance()
+    assert len(pins["A"]) == 1
+    assert pins["A"][0]["rise_pf"] == pytest.approx(0.005, rel=0.01)
+    assert pins["A"][0]["fall_pf"] == pytest.approx(0.005, rel=0.01)
+
+
+def test_leakage_counts_every_source(tmp_path):
+    # 1.2 V across 1.2 GOhm is 1200 pW; A held high adds 1.2 V across 2.4 GOhm, 600 pW
+    states = {item["when"]: item["value_pw"] for item in job(tmp_path, "LEAK_1G").leakage()}
+    assert states["!A"] == pytest.approx(1200, rel=0.01)
+    assert states["A"] == pytest.approx(1800, rel=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Choices and limits
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [[0, 1, 2], [2, 1, 0], [1, 0, 2]])
+def test_slowest_side_state_in_any_order(order):
+    candidates = [("slow", 0.30), ("fast", 0.10), ("middle", 0.20)]
+    assert characterise.slowest([candidates[i] for i in order]) == "slow"
+
+
+def test_slowest_of_nothing_fails():
+    with pytest.raises(characterise.CharError):
+        characterise.slowest([])
+
+
+def settled_values(settle):
+    # an output rise in window 0 with crossings at 1, 1.1 and 1.2 ns
+    tag = "t"
+    return {"t20_0_t": 1.0e-9, "t50_0_t": 1.1e-9, "t80_0_t": 1.2e-9,
+            "q_0_t": -1e-14, "v_0_t": settle, "i_0_t": 0.0, f"i_pre_{tag}": 0.0}
+
+
+def test_output_settled_just_inside_the_limit():
+    vdd = 1.2
+    values = settled_values(vdd * (1 - 0.99 * characterise.SETTLED))
+    result = characterise.edge_result(values, "t", 0, "rise", 0.0186, 0.001, vdd, 0.0)
+    assert result["slew"] == pytest.approx(0.2)
+
+
+def test_output_not_settled_just_past_the_limit():
+    vdd = 1.2
+    values = settled_values(vdd * (1 - 1.01 * characterise.SETTLED))
+    with pytest.raises(characterise.CharError, match="not settled"):
+        characterise.edge_result(values, "t", 0, "rise", 0.0186, 0.001, vdd, 0.0)
+
+
+def test_energy_less_the_load_on_a_rising_output():
+    # 12 fC from the supply at 1.2 V is 14.4 fJ; a 10 fF load takes 14.4 fJ of it
+    vdd = 1.2
+    values = settled_values(vdd)
+    values["q_0_t"] = -12e-15
+    result = characterise.edge_result(values, "t", 0, "rise", 0.0186, 0.010, vdd, 0.0)
+    assert result["energy"] == pytest.approx(0.0, abs=1e-9)
+    falling = dict(values, v_0_t=0.0, t20_0_t=1.2e-9, t80_0_t=1.0e-9)
+    result = characterise.edge_result(falling, "t", 0, "fall", 0.0186, 0.010, vdd, 0.0)
+    assert result["energy"] == pytest.approx(0.0144)
+
+
+# ----------------------------------------------------------------------------
+# Inputs that must fail
+# ----------------------------------------------------------------------------
+
+def test_missing_netlist_fails(tmp_path):
+    code = characterise.main(["CGEN_X1", "--netlists", str(tmp_path), "--out", str(tmp_path / "out")])
+    assert code == 1
+
+
+def test_missing_netlist_in_a_deck_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="no netlist"):
+        spice.header("x", TYPICAL, tmp_path / "absent.spice")
+
+
+def test_garbled_output_fails():
+    with pytest.raises(spice.SpiceError, match="missing"):
+        spice.parse("d_0 = 1e-10\nd_1 = \n", ["d_0", "d_1"])
+    with pytest.raises(spice.SpiceError, match="is 'failed'"):
+        spice.parse("d_0 = failed\n", ["d_0"])
+    with pytest.raises(spice.SpiceError, match="twice"):
+        spice.parse("d_0 = 1e-10\nd_0 = 2e-10\n", ["d_0"])
+    with pytest.raises(spice.SpiceError, match="reports"):
+        spice.parse("Error: measure d_0 (WHEN) : out of interval\nd_0 = 1e-10\n", ["d_0"])
+    assert spice.parse("d_0 = 1.5e-10 targ= 2e-10\n", ["d_0"]) == {"d_0": 1.5e-10}
+
+
+@pytest.mark.parametrize("script, message", [
+    ("echo 'd_0 = 1e-1x'", "d_0"),
+    ("echo 'd_0 = 1e-10'; exit 1", "exited 1"),
+])
+def test_simulator_that_misbehaves_fails(tmp_path, script, message):
+    fake = tmp_path / "fake_ngspice"
+    fake.write_text(f"#!/bin/sh\n{script}\n")
+    fake.chmod(0o755)
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.run(["* t"], tmp_path / "run", ["d_0"], program=str(fake))
+
+
+def test_missing_simulator_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="not installed"):
+        spice.run(["* t"], tmp_path / "run", ["d_0"], program=str(tmp_path / "absent"))
+
+
+def test_liberty_refuses_a_table_with_holes():
+    with pytest.raises(liberty.LibertyError, match="holes"):
+        liberty.table("cell_rise", "t", [[0.1, None]], "")
+
+
+def test_liberty_refuses_missing_results(tmp_path):
+    assert liberty.main(["CGEN_X1", "--corner", "typ_1p20V_25C", "--results", str(tmp_path),
+                         "--out", str(tmp_path / "out")]) == 1

@@ -38,6 +38,24 @@ The solved cell is drawn in integer nanometres, checked by plafa's own rule
 checker before and after routing, and written as GDS (gds21) and LEF. Each
 cell is then judged by the sign-off command.
 
+Each built cell is extracted by `signoff extract` and characterised on that
+netlist by `char/characterise.py` with ngspice, at every corner of
+`signoff/kit.toml`. Each arc is screened in every side state that sensitises
+it at the centre of the grid, and the slowest state of each output edge is
+then swept over 6 input slews by 6 loads, with delay at 50% and slew from 20%
+to 80% as in the kit's Liberty. One deck holds a whole table as parallel
+instances, each with its own ramp, load and supply, and both edges in one run.
+Pin capacitance is the charge drawn from the pin's ramp over the swing in
+every side state, leakage is the power from every source in every input
+state, and the energy of an edge is what the supplies give less leakage and
+the load's CV². Every ngspice run is a batch process with one thread in its
+own folder under `build/char`, and the runs of all cells and corners share
+one pool of `JOBS` slots. `char/liberty.py` writes one library per cell and
+corner under `views/lib` and the merged library `views/plafa_core_CORNER.lib`
+that users take. `char/verilog.py` writes each Verilog model, whose specify
+delays are read from the committed typical Liberty at an input slew of
+0.0966 ns and a load of 0.0234 pF.
+
 ## 2. Commands
 
 The two commands below are run from the repository's root. Both install what
@@ -46,10 +64,13 @@ they need: a Python virtual environment in `.venv` with the pinned packages of
 
 | Command      | What it does                                                                 |
 |--------------|------------------------------------------------------------------------------|
-| `make`       | builds every cell and view: `build/gds/CELL.gds`, `build/lef/CELL.lef`       |
+| `make`       | builds every cell and view: `build/gds/CELL.gds`, `build/lef/CELL.lef`, and under `build/views` the Liberty and Verilog |
 | `make check` | unit tests (cargo test, pytest), the placement study, then the whole sign-off of `signoff/core.toml` |
 
-`make cell CELL=NAME` rebuilds one cell, and `make template` measures the row
+`make views` extracts and characterises the built cells and writes their
+Liberty and Verilog, and `make publish` copies the rebuilt LEF, Liberty and
+Verilog into `views/`, which signoff's rebuilt check holds equal to the ones
+that CI builds. `make cell CELL=NAME` rebuilds one cell, and `make template` measures the row
 template again from the kit. `make study` holds the placement model to an
 exhaustive search on the generated cases in `tests/cases/placement` and on
 every library cell, and writes its report to `doc/reports`. The environment must give `PDK_ROOT` (the kit is
@@ -71,3 +92,8 @@ OR-Tools' CP-SAT solves both models; z3-solver, which the requirements name as
 the other choice, is not used. gds21 writes the GDS. The LEF is written as
 text by plafa, because lef21 0.2 writes `MACRO name ;`, which is not legal
 LEF; lef21 reads the written LEF back in the unit tests.
+
+ngspice 45 and Icarus Verilog, as installed on the machine beside the kit,
+run the characterisation and the test that compiles each written Verilog
+model. The characteriser and the Verilog writer use the Python standard
+library only.
