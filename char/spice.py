@@ -19,7 +19,10 @@ class SpiceError(Exception):
 # 2 ps long (XOR2_TG_X1, slow corner), because the output switches fast in the
 # middle of a slow ramp; trtol 0.15 brings it within 0.5 ps of a 1 ps step run.
 OPTIONS = "reltol=1e-4 trtol=0.15"
-STEP_CEILING_NS = 0.1
+
+# A 1 ns ceiling instead of 0.1 ns saved 29% of a table deck and moved no
+# crossing by more than 1.6 ps, at a 2 ns output slew.
+STEP_CEILING_NS = 1.0
 
 PROCESS_LIBRARY = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 

@@ -274,3 +274,56 @@ concerns a part built now. The cases are listed in the table below.
        both sides of the comparison, with identical drivers.
      - Not covered yet, because the full adder bench does not exist
        (``todo:bench:driver_power``).
+
+4. Findings of the characterisation work
+========================================
+
+Building the characteriser and the multiplexer fault found the cases in the
+table below. Each was seen in a run, and each has a test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 1
+     - The models' sorted sets followed the nets' names. With S and A0
+       exchanged in the schematic of MUX2_TG_X1 (the mux_swap fault), the
+       placement put the select and its complement in exchanged columns and
+       CP-SAT found no routing in 1000 units (38 minutes), where the same
+       circuit under its own names had routed in 94. A renamed pin could
+       make a cell unroutable, and the fault's rebuild failed, which signoff
+       counts as no catch.
+     - high
+     - Before the models are built, every signal net is renamed nNNN_NAME in
+       order of its first appearance on the devices, and the drawing gets
+       the schematic's names back before GDS and LEF are written. Two
+       netlists that differ only in their names now give the same LP files
+       up to names and the same solver work.
+     - ``build::tests::renamed_nets_give_the_same_structure`` and
+       ``build::tests::names_restored_on_shapes_and_pins``. The mux_swap
+       rebuild and the clean MUX2_TG_X1 took 115.1 units each in a
+       development run, with LP files equal up to names.
+   * - 2
+     - With a step-control option of trtol 1, an output slew of 38 ps under
+       a 1.26 ns input ramp (XOR2_TG_X1, slow corner) came out 2.2 ps above
+       signoff's re-simulation, past the 5% or 2 ps that arcs allows. The
+       output switches fast in the middle of a slow ramp, and the loose
+       truncation-error control took steps too long there.
+     - medium
+     - The characteriser runs with reltol 1e-4 and trtol 0.15. The same
+       point then lies within 0.5 ps of a 1 ps fixed-step run.
+     - Signoff's arcs check at both corners in CI.
+   * - 3
+     - Leakage read from the VDD source alone left out the current that an
+       input held high feeds through a transmission gate, so XOR2_TG_X1's
+       Liberty gave 139 pW in state A&B where all sources draw 252 pW.
+     - medium
+     - Leakage is the power of every source at the supply: the rail and
+       each input held high.
+     - ``tests/char`` (a known resistor on a high input adds its power) and
+       signoff's arcs check.

@@ -14,6 +14,7 @@ use crate::stack::Stack;
 use crate::template::Template;
 use crate::{draw, gds_out, lef_out};
 use serde::Deserialize;
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 pub const KIT: &str = "ihp-sg13g2";
@@ -91,7 +92,22 @@ pub fn build(cell: &str, inputs: &Inputs) -> Result<(CellLayout, Report)> {
     if description.name != cell {
         return Err(Error::new(format!("{}: describes {}, not {}", inputs.description.display(), description.name, cell)));
     }
-    let problem = Problem::new(&subckt)?;
+    let (subckt, real_names) = structural_names(&subckt);
+    build_structural(cell, inputs, &subckt, &description, &rules, &template, &real_names)
+        .map_err(|e| Error::new(real_text(&e.message, &real_names)))
+}
+
+/// The build proper, on the structurally renamed schematic.
+fn build_structural(
+    cell: &str,
+    inputs: &Inputs,
+    subckt: &Subckt,
+    description: &Description,
+    rules: &Rules,
+    template: &Template,
+    real_names: &BTreeMap<String, String>,
+) -> Result<(CellLayout, Report)> {
+    let problem = Problem::new(subckt)?;
     let stack = Stack::new(&rules, &template, subckt.devices[0].l_nm)?;
     for d in &problem.devices {
         let limit = if d.pmos { stack.pmos_max_width } else { stack.nmos_max_width };
@@ -138,7 +154,7 @@ pub fn build(cell: &str, inputs: &Inputs) -> Result<(CellLayout, Report)> {
         // the devices alone go through the rule checker before any routing
         let grid = Grid::new(&problem, &stack, &placement, template.tracks.metal2_pitch, template.tracks.metal2_offset)?;
         let placed = draw::placed(&subckt, &problem, &stack, &template, &fp, &placement, &grid.terminals, rules.area_nm2("M1.d")?)?;
-        write_shapes(&placed, &models.join("placed.txt"))?;
+        write_shapes(&restore_names(placed.clone(), real_names), &models.join("placed.txt"))?;
         rule_check(cell, &placed, &rules)?;
 
         // routing
@@ -170,13 +186,68 @@ pub fn build(cell: &str, inputs: &Inputs) -> Result<(CellLayout, Report)> {
 
         // drawing and the rule checker
         let layout = draw::draw(&subckt, &problem, &stack, &template, &fp, &placement, &grid, &routing, rules.area_nm2("M1.d")?, rules.area_nm2("M2.d")?)?;
-        write_shapes(&layout, &models.join("shapes.txt"))?;
+        write_shapes(&restore_names(layout.clone(), real_names), &models.join("shapes.txt"))?;
         rule_check(cell, &layout, &rules)?;
         report.sites = placement.sites;
         report.width = placement.width;
-        return Ok((layout, report));
+        return Ok((restore_names(layout, real_names), report));
     }
     Err(Error::new(format!("{}: unroutable after {} retries", cell, description.retries)))
+}
+
+/// Signal nets renamed nNNN_NAME in order of first appearance on the devices, so that every
+/// sorted set of the models follows the circuit and not its names: two netlists that differ
+/// only in what their nets are called give the same models and the same solver work.
+pub fn structural_names(subckt: &Subckt) -> (Subckt, BTreeMap<String, String>) {
+    let mut order: Vec<&String> = Vec::new();
+    let devices = subckt.devices.iter().flat_map(|d| [&d.drain, &d.gate, &d.source, &d.bulk]);
+    for net in devices.chain(subckt.ports.iter()) {
+        if !Problem::is_supply(net) && !order.contains(&net) {
+            order.push(net);
+        }
+    }
+    let to_structural: BTreeMap<String, String> =
+        order.iter().enumerate().map(|(i, net)| ((*net).clone(), format!("n{:03}_{}", i, net))).collect();
+    let rename = |net: &String| to_structural.get(net).cloned().unwrap_or_else(|| net.clone());
+
+    let mut renamed = subckt.clone();
+    for d in &mut renamed.devices {
+        for net in [&mut d.drain, &mut d.gate, &mut d.source, &mut d.bulk] {
+            *net = rename(net);
+        }
+    }
+    renamed.ports = subckt.ports.iter().map(rename).collect();
+    renamed.directions = subckt.directions.iter().map(|(net, d)| (rename(net), *d)).collect();
+    let real = to_structural.into_iter().map(|(real, structural)| (structural, real)).collect();
+    (renamed, real)
+}
+
+/// A message with every structural name replaced by the schematic's, longest first.
+pub fn real_text(text: &str, real: &BTreeMap<String, String>) -> String {
+    let mut names: Vec<(&String, &String)> = real.iter().collect();
+    names.sort_by_key(|(structural, _)| std::cmp::Reverse(structural.len()));
+    let mut text = text.to_string();
+    for (structural, name) in names {
+        text = text.replace(structural.as_str(), name);
+    }
+    text
+}
+
+/// The drawing's nets and pins under the schematic's names again.
+pub fn restore_names(mut layout: CellLayout, real: &BTreeMap<String, String>) -> CellLayout {
+    for shape in &mut layout.shapes {
+        if let Some(net) = shape.net.as_mut() {
+            if let Some(name) = real.get(net) {
+                *net = name.clone();
+            }
+        }
+    }
+    for pin in &mut layout.pins {
+        if let Some(name) = real.get(&pin.name) {
+            pin.name = name.clone();
+        }
+    }
+    layout
 }
 
 /// Run the rule checker on a drawing; any violation stops the build, each printed with rule and place.
@@ -236,6 +307,65 @@ pub fn write_views(layout: &CellLayout, template: &Template, out: &Path) -> Resu
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::netlist::parse_cdl;
+
+    const MUX: &str = ".SUBCKT M A0 A1 S X VDD VSS
+*.PININFO A0:I A1:I S:I X:O VDD:B VSS:B
+MN_SI sn S VSS VSS sg13_lv_nmos w=420n l=130n
+MN_T0 y sn A0 VSS sg13_lv_nmos w=610n l=130n
+MN_T1 y S A1 VSS sg13_lv_nmos w=610n l=130n
+MP_O X y VDD VDD sg13_lv_pmos w=840n l=130n
+.ENDS
+";
+
+    fn stripped(subckt: &Subckt) -> Vec<Vec<String>> {
+        let index = |net: &String| net.split('_').next().unwrap().to_string();
+        subckt.devices.iter().map(|d| [&d.drain, &d.gate, &d.source, &d.bulk].iter().map(|n| index(n)).collect()).collect()
+    }
+
+    #[test]
+    fn renamed_nets_give_the_same_structure() {
+        let plain = parse_cdl(MUX, "mux.cdl").unwrap().remove(0);
+        let swapped = parse_cdl(&MUX.replace(" S ", " @ ").replace(" A0 ", " S ").replace(" @ ", " A0 "), "swap.cdl").unwrap().remove(0);
+        assert_ne!(plain.devices, swapped.devices);
+        let (a, real) = structural_names(&plain);
+        let (b, _) = structural_names(&swapped);
+        assert_eq!(stripped(&a), stripped(&b));
+        assert_eq!(a.devices[0].gate, "n001_S");
+        assert_eq!(b.devices[0].gate, "n001_A0");
+        assert_eq!(a.devices[0].bulk, "VSS");
+        assert_eq!(real["n001_S"], "S");
+        assert_eq!(a.ports, ["n003_A0", "n004_A1", "n001_S", "n005_X", "VDD", "VSS"]);
+    }
+
+    #[test]
+    fn names_restored_on_shapes_and_pins() {
+        use crate::geom::{Direction, Layer, Pin, PinUse, Rect, Shape};
+        let real: BTreeMap<String, String> = [("n001_S".to_string(), "S".to_string())].into_iter().collect();
+        let rect = Rect { x0: 0, y0: 0, x1: 1, y1: 1 };
+        let layout = CellLayout {
+            name: "M".into(),
+            width: 1,
+            height: 1,
+            shapes: vec![
+                Shape { layer: Layer::Metal1, rect, net: Some("n001_S".into()) },
+                Shape { layer: Layer::Metal1, rect, net: Some("VDD".into()) },
+                Shape { layer: Layer::Metal1, rect, net: None },
+            ],
+            pins: vec![Pin { name: "n001_S".into(), direction: Direction::Input, pin_use: PinUse::Signal, rects: vec![rect], label_at: (0, 0) }],
+        };
+        let restored = restore_names(layout, &real);
+        let nets: Vec<Option<&str>> = restored.shapes.iter().map(|s| s.net.as_deref()).collect();
+        assert_eq!(nets, [Some("S"), Some("VDD"), None]);
+        assert_eq!(restored.pins[0].name, "S");
+    }
+
+    #[test]
+    fn messages_use_the_schematic_names() {
+        let real: BTreeMap<String, String> =
+            [("n001_S", "S"), ("n011_S", "S_b"), ("n000_cob", "cob")].iter().map(|(a, b)| (a.to_string(), b.to_string())).collect();
+        assert_eq!(real_text("joins nets VSS and n000_cob, n011_S and n001_S", &real), "joins nets VSS and cob, S_b and S");
+    }
 
     #[test]
     fn wrong_kit_refused() {

@@ -15,24 +15,27 @@ the kit's DRC rule values (`sg13g2_tech_default.json`), the row template in
 the kit's LEF and GDS by `tech/extract_template.py` and is never edited by
 hand.
 
-Placement is an integer model: devices go into gate columns, a PMOS and an
-NMOS of one gate net may share a gate line, and neighbours share diffusion only
-where their facing terminals carry one net. The gap between two columns comes
-from one gap function of the rule values, poly-contact pad rows included. The
-objective is the width in sites, then net span, then a tie-break by device
-index, with the mirror image cut away. Routing is a feasibility model on a grid
-graph of Metal1 rows, Metal2 tracks, contacts and Via1, one flow a terminal
-pair for every net, with spacing kept as exclusions between drawn footprints.
-Every pin reaches two Metal2 tracks, and no signal metal comes near the cell's
-side edges. Both models are written as LP files and solved by CP-SAT through
-`solver/solve.py`, which accepts only a proved optimum of a placement model and
-a satisfying assignment of a routing model, within a limit of deterministic work
-from `solver/limits.toml`. Before the routing model is solved, a
-negotiated-congestion router searches the same grid with a fixed list of
-seeds, and a routing it finds is handed to CP-SAT as a hint; the model's
-assignment is always the route. An unroutable placement is cut away with its
-flip twins and placement is solved again, up to a retry count set for each
-cell.
+Before the models are built, every signal net is renamed after its first
+appearance on the devices, so that two schematics that differ only in their net
+names give the same models and the same solver work, and the drawing takes the
+schematic's names back before GDS and LEF are written. Placement is an integer
+model: devices go into gate columns, a PMOS and an NMOS of one gate net may
+share a gate line, and neighbours share diffusion only where their facing
+terminals carry one net. The gap between two columns comes from one gap
+function of the rule values, poly-contact pad rows included. The objective is
+the width in sites, then net span, then a tie-break by device index, with the
+mirror image cut away. Routing is a feasibility model on a grid graph of Metal1
+rows, Metal2 tracks, contacts and Via1, one flow a terminal pair for every net,
+with spacing kept as exclusions between drawn footprints. Every pin reaches two
+Metal2 tracks, and no signal metal comes near the cell's side edges. Both
+models are written as LP files and solved by CP-SAT through `solver/solve.py`,
+which accepts only a proved optimum of a placement model and a satisfying
+assignment of a routing model, within a limit of deterministic work from
+`solver/limits.toml`. Before the routing model is solved, a
+negotiated-congestion router searches the same grid with a fixed list of seeds,
+and a routing it finds is handed to CP-SAT as a hint; the model's assignment is
+always the route. An unroutable placement is cut away with its flip twins and
+placement is solved again, up to a retry count set for each cell.
 
 The solved cell is drawn in integer nanometres, checked by plafa's own rule
 checker before and after routing, and written as GDS (gds21) and LEF. Each
