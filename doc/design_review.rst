@@ -51,8 +51,11 @@ The twelve findings of the review are listed in the table below.
      - The characteriser runs every table of one arc in one deck and screens
        side states at the centre point. CI prints the characterisation's
        core-seconds for each cell and corner and the wall time and
-       core-seconds of every stage. The measured cost and the two-core
-       projection are in the characterisation cost report.
+       core-seconds of every stage. The CI budget report gives the measured
+       cost (274.9 core-seconds for three cells at two corners in the CI run
+       of 51de58e) and projects CI as built to 28.3 minutes on two cores. The
+       eleven cells are estimated at 83 minutes of characterisation on two
+       cores, so the row ``todo:budget:ci_two_cores`` stays open.
    * - 3
      - One limits file and one Liberty per corner for both configurations
        makes the core run sign off a Liberty of eleven cells while listing
