@@ -33,7 +33,6 @@ START_NS = 0.2
 WINDOW_NS = 25.0
 SETTLED = 0.02            # share of the supply an output may lie off its rail when settled
 CAP_SLEW = SLEWS[1]
-CAP_LOAD = LOADS[1]
 LEAK_NS = 5.0
 
 
@@ -75,27 +74,27 @@ def instance(cell, tag, nodes):
     return [f"vdd_{tag} vdd_{tag} 0 {{vdd}}", f"x_{tag} {' '.join(ports)} {cell.name}"]
 
 
-def stimulus(cell, tag, arc, state, slew, load, vdd):
-    """Lines of one arc instance: the related pin and partners pulse, side pins hold."""
+def stimulus(cell, tag, related, partners, state, slew, vdd, loaded=None, load=None):
+    """One instance: the related pin and its partners pulse from low, side pins hold.
+
+    The loaded output carries load, every other output LOADS[1]."""
     lines, nodes = [], {}
-    start_related = 0
     for pin in cell.inputs:
         node = f"{pin.lower()}_{tag}"
         nodes[pin] = node
-        if pin == arc.related:
-            lines.append(f"v{node} {node} 0 {pwl(start_related, vdd, slew)}")
-        elif pin in arc.partners:
-            start = 1 - start_related if arc.partners[pin] else start_related
-            lines.append(f"v{node} {node} 0 {pwl(start, vdd, slew)}")
+        if pin == related:
+            lines.append(f"v{node} {node} 0 {pwl(0, vdd, slew)}")
+        elif pin in partners:
+            lines.append(f"v{node} {node} 0 {pwl(int(partners[pin]), vdd, slew)}")
         else:
             lines.append(f"v{node} {node} 0 {level(state[pin], vdd):g}")
     for output in cell.outputs:
         nodes[output] = f"{output.lower()}_{tag}"
     lines += instance(cell, tag, nodes)
     for output in cell.outputs:
-        capacitance = load if output == arc.output else LOADS[1]
+        capacitance = load if output == loaded else LOADS[1]
         lines.append(f"cl_{output.lower()}_{tag} {nodes[output]} 0 {capacitance:g}p")
-    return lines, nodes[arc.output]
+    return lines, nodes
 
 
 # ----------------------------------------------------------------------------
@@ -161,7 +160,8 @@ def arc_points(cell, arc, state, points, vdd, prefix):
     for slew_index, load_index in points:
         tag = f"{prefix}{slew_index}{load_index}"
         slew, load = SLEWS[slew_index], LOADS[load_index]
-        body, node = stimulus(cell, tag, arc, state, slew, load, vdd)
+        body, nodes = stimulus(cell, tag, arc.related, arc.partners, state, slew, vdd, arc.output, load)
+        node = nodes[arc.output]
         lines += body
         leak = f"i_pre_{tag}"
         lines.append(f".meas tran {leak} find i(vdd_{tag}) at={START_NS * 0.5:.6g}n")
@@ -288,22 +288,8 @@ class Job:
                     continue
                 seen.add(side)
                 tag = f"c{pin_number}_{len(seen)}"
-                nodes = {}
-                for other in self.cell.inputs:
-                    node = f"{other.lower()}_{tag}"
-                    nodes[other] = node
-                    if other == pin:
-                        # a fixed resistor-free source: its current is the pin's charge
-                        lines.append(f"v{node} {node} 0 {pwl(0, vdd, CAP_SLEW)}")
-                    elif other in partners:
-                        lines.append(f"v{node} {node} 0 {pwl(int(partners[other]), vdd, CAP_SLEW)}")
-                    else:
-                        lines.append(f"v{node} {node} 0 {level(state[other], vdd):g}")
-                for output in self.cell.outputs:
-                    nodes[output] = f"{output.lower()}_{tag}"
-                lines += instance(self.cell, tag, nodes)
-                for output in self.cell.outputs:
-                    lines.append(f"cl_{output.lower()}_{tag} {nodes[output]} 0 {CAP_LOAD:g}p")
+                body, nodes = stimulus(self.cell, tag, pin, partners, state, CAP_SLEW, vdd)
+                lines += body
                 for window_index in (0, 1):
                     start = START_NS + window_index * WINDOW_NS
                     name = f"q{window_index}_{tag}"
