@@ -14,7 +14,10 @@ CORNERS := typ_1p20V_25C slow_1p08V_125C
 TYPICAL := typ_1p20V_25C
 LIBRARY := plafa_core
 
-.PHONY: all install cells cell views characterise publish test study check signoff template srpl-schematic clean
+.PHONY: all install cells cell views characterise publish pin-access block test study check signoff template srpl-schematic clean
+
+# a layout whose LEF fails the access-track count is not kept
+.DELETE_ON_ERROR:
 
 all: cells views
 
@@ -38,12 +41,17 @@ $(PLAFA): plafa/Cargo.toml plafa/Cargo.lock $(wildcard plafa/src/*.rs)
 
 cells: $(foreach c,$(CELLS),build/gds/$(c).gds)
 
-build/gds/%.gds build/lef/%.lef: cells/%.cdl cells/%.toml tech/sg13g2_template.toml solver/limits.toml $(PLAFA) $(VENV)/installed
+build/gds/%.gds build/lef/%.lef: cells/%.cdl cells/%.toml tech/sg13g2_template.toml solver/limits.toml tools/access_tracks.py $(PLAFA) $(VENV)/installed
 	$(PLAFA) build $* --python $(PY)
+	$(PY) tools/access_tracks.py build/lef/$*.lef --need 2
 
 # one cell rebuilt whatever its age, as a fault's command does
 cell: $(PLAFA) $(VENV)/installed
 	$(PLAFA) build $(CELL) --python $(PY)
+
+# OpenROAD's pin access on every built cell in every flip
+pin-access: $(foreach c,$(CELLS),build/lef/$(c).lef)
+	$(PY) tools/pin_access.py $^ --work build/access
 
 # ---------------------------------------------------------------------------
 # views: extraction, characterisation, Liberty and Verilog
@@ -84,6 +92,18 @@ publish: $(LIBS) $(foreach c,$(CELLS),build/lef/$(c).lef)
 	$(MAKE) --no-print-directory $(VERILOG)
 	cp $(VERILOG) views/verilog/
 
+# ---------------------------------------------------------------------------
+# core block and its kit twin through OpenROAD-flow-scripts
+# ---------------------------------------------------------------------------
+
+BLOCK_SRC := block/Makefile block/flow.mk block/core.sdc block/summary.py $(wildcard block/*.v block/*.tcl block/*/config.mk)
+
+block: build/block/summary.json
+
+build/block/summary.json: $(foreach c,$(CELLS),build/gds/$(c).gds build/lef/$(c).lef) $(LIBS) $(BLOCK_SRC)
+	$(MAKE) --no-print-directory -C block PYTHON=$(abspath $(PY)) NUM_CORES=$(JOBS) \
+	    CELL_LEF_DIR=$(abspath build/lef) CELL_GDS_DIR=$(abspath build/gds) CELL_LIB_DIR=$(abspath build/views)
+
 # the row template, measured again from the kit
 template:
 	$$PYTHON_EXE tech/extract_template.py
@@ -109,7 +129,7 @@ STUDY_CASES := $(sort $(wildcard tests/cases/placement/*.cdl)) $(sort $(wildcard
 study: install
 	$(PLAFA) study doc/reports/placement_vs_exhaustive.rst $(STUDY_CASES) --python $(PY) --jobs $(JOBS)
 
-signoff: all
+signoff: all block
 	signoff run signoff/core.toml -j $(JOBS)
 
 check: all

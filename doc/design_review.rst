@@ -87,7 +87,7 @@ The twelve findings of the review are listed in the table below.
        channel, and the routing model picks each gate's row within what the
        column pitch allows. A bound on each column keeps the crossing nets
        within the Metal1 rows left there. A pad beside a narrow device's
-       diffusion is not built (``todo:tool:pad_beside_diffusion``).
+       diffusion is not built (``todo:plafa:pad_beside_diffusion``).
      - Gap function unit tests (``draw::tests``: each gap drawn at its value
        passes the rule checker, one grid step less fails with the named
        rule). CGEN_X1 drc and lvs in signoff. FA_MIR_X1 not built yet
@@ -218,7 +218,7 @@ most 1.09 um), the supply straps cross only the outermost rows and the channel
 holds two poly-contact rows. The plan takes that geometry, poses routing as a
 feasibility model that accepts a hint, and has the drawing fill same-net
 notches and small pads (M1.b, M1.d). The hint router is built but weak
-(``todo:tool:router_convergence``): it hints CGEN_X1, but converges on
+(``todo:plafa:router_convergence``): it hints CGEN_X1, but converges on
 neither transmission-gate cell, so CP-SAT routes MUX2_TG_X1 and XOR2_TG_X1
 alone. The mirror adder's routing is not covered yet
 (``todo:cell:FA_MIR_X1``).
@@ -330,3 +330,80 @@ table below. Each was seen in a run, and each has a test or run that covers it.
        each input held high.
      - ``tests/char`` (a known resistor on a high input adds its power) and
        signoff's arcs check.
+
+5. Review after the first cells
+===============================
+
+The review after the first three cells found the cases in the table below.
+The numbers are the review's own. Each row names the test or run that covers
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 17
+     - An 8-bit adder of 20 XOR2_TG_X1, 12 CGEN_X1 and 5 MUX2_TG_X1 stopped
+       at global routing with no access point for its pins (DRT-0073),
+       where the kit twin routed cleanly. The cells' horizontal Metal2
+       covered the tracks over their pins, and the LEF listed a pin's own
+       Metal2 as an obstruction.
+     - high
+     - Every signal pin holds two access points in the routing model,
+       horizontal Metal2 is bounded by the cell's description, and a pin's
+       own Metal2 is part of the pin in the LEF.
+     - The core block in its first form through ``make block`` and
+       signoff's routed check. The same flow on the previous LEFs stopped
+       with DRT-0073 on CGEN_X1/CI, MUX2_TG_X1/A0 and XOR2_TG_X1/A in a
+       development run.
+   * - 21
+     - An access Via1 needs a Metal1 enclosure of 0.29 by 0.21 um. On the
+       0.34 um rows it comes within M1.b of the neighbouring rows, so an
+       access point that the model does not hold either breaks M1.b or
+       leaves the pin unreachable.
+     - high
+     - The model holds each access point as an undrawn Via1 of the pin's
+       net whose Metal1 pad keeps the exclusions of a drawn via pad.
+     - ``tools/access_tracks.py`` on every built LEF in the build, and
+       ``tools/pin_access.py`` (``make pin-access``), each with its tests
+       in ``tests/tools``.
+   * - 25
+     - A routing model confined to a window around each net cannot prove a
+       placement unroutable, and a cut would remove a routable placement.
+     - medium
+     - The routing model is not windowed yet, so every infeasibility that
+       cuts a placement is proved over the whole grid. The repair windows
+       around the router's conflicts only ever accept an answer, which is
+       an answer of the whole model, and fall back to the whole model.
+     - The build log of every cell (retries and each repair stage). The
+       windowed model of the full adders comes with them
+       (``todo:cell:FA_MIR_X1``).
+   * - 26
+     - With vertical Metal2 only, the transmission-gate cells lose their
+       area and MUX2_TG_X1 found no routing at 9 sites.
+     - high
+     - Horizontal Metal2 stays, bounded in each cell's description and held
+       clear of every access point's pad and run.
+     - The build prints the horizontal Metal2 used against the bound for
+       every cell, and the routed core block shows that the bound leaves
+       the block router room.
+   * - 28
+     - OpenROAD accepts a via access point only where a Metal2 stub of
+       three wire widths leaves the via. A reserved pad alone left
+       XOR2_TG_X1/A without access, and a neighbour's pad grown to the
+       Metal2 minimum area covered another reserved pad.
+     - high
+     - Each access point holds its Metal2 pad and a 0.6 um run along the
+       track, and the drawing's notch fill and minimum-area growth keep out
+       of other nets' held places. A final check in the drawing stops the
+       build where any other net's metal comes within spacing of one.
+     - ``draw::tests::lone_metal2_pad_grows_along_its_track`` and
+       ``draw::tests::lone_metal2_pad_keeps_out_of_reserved_places`` on the
+       case ``tests/cases/draw/lone_m2_pad.txt``, ``tools/access_tracks.py``
+       (a foreign Metal2 at M2.b and one grid step nearer) and
+       ``tools/pin_access.py`` on every built cell.

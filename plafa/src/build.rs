@@ -19,6 +19,8 @@ use std::path::{Path, PathBuf};
 
 pub const KIT: &str = "ihp-sg13g2";
 const AREA_RULES: [&str; 4] = ["Act.d", "Gat.e", "M1.d", "M2.d"];
+/// grid columns freed on each side of the router's conflicts, one repair a margin
+const REPAIR_MARGINS: [usize; 3] = [3, 6, 12];
 
 /// Rule file of a kit under PDK_ROOT; only the one kit is drawn for.
 pub fn rules_path(pdk_root: &Path, kit: &str) -> Result<PathBuf> {
@@ -36,6 +38,10 @@ pub struct Description {
     pub inputs: Vec<String>,
     pub outputs: Vec<String>,
     pub retries: usize,
+    /// horizontal Metal2 edges the routing may use, each one track pitch long
+    pub m2_horizontal: Option<usize>,
+    /// least width in sites, where the narrowest placement found no routing within the limit
+    pub min_sites: Option<i64>,
     #[serde(default)]
     pub notes: toml::Table,
 }
@@ -123,6 +129,9 @@ fn build_structural(
         }
     }
     let fp = Footprints::new(&stack, &rules)?;
+    let m2_bound = description
+        .m2_horizontal
+        .ok_or_else(|| Error::new(format!("{}: the description sets no m2_horizontal bound", inputs.description.display())))?;
     let models = inputs.out.join("models").join(cell);
     std::fs::create_dir_all(&models).map_err(|e| Error::new(format!("{}: {}", models.display(), e)))?;
 
@@ -138,7 +147,7 @@ fn build_structural(
     };
     for attempt in 0..=description.retries {
         // placement
-        let model = place::model(&problem, &stack, &cuts);
+        let model = place::model(&problem, &stack, &cuts, description.min_sites.unwrap_or(0));
         println!("{}: placement model {} variables, {} rows (attempt {})", cell, model.num_vars(), model.num_rows(), attempt);
         let file = models.join(format!("place_{}.lp", attempt));
         let (outcome, solution) = inputs.runner.solve(&model, &file, "place", &format!("place_{}", cell), None)?;
@@ -159,22 +168,41 @@ fn build_structural(
 
         // routing
         let spaces = (rules.nm("M1.b")?, rules.nm("M2.b")?, rules.nm("V1.b")?);
-        let (rmodel, nets) = route::model(&problem, &grid, &fp, spaces)?;
+        let (rmodel, nets) = route::model(&problem, &grid, &fp, spaces, m2_bound)?;
         println!("{}: routing model {} variables, {} rows", cell, rmodel.num_vars(), rmodel.num_rows());
         let rfile = models.join(format!("route_{}.lp", attempt));
-        let hint = crate::hint::hint(&problem, &grid, &fp, spaces, &rmodel, &nets);
+        let hint = crate::hint::hint(&problem, &grid, &fp, spaces, m2_bound, &rmodel, &nets);
         match &hint {
-            Some((values, seed, iterations)) => println!(
+            Some(h) if h.congested == 0 => println!(
                 "{}: negotiated-congestion router: routed with seed {} in {} iterations, handed to the model as a hint that breaks {} of its rows",
                 cell,
-                seed,
-                iterations,
-                rmodel.violations(values).len()
+                h.seed,
+                h.iterations,
+                rmodel.violations(&h.values).len()
             ),
-            None => println!("{}: negotiated-congestion router: no routing with any seed, the model is solved without a hint", cell),
+            Some(h) => println!(
+                "{}: negotiated-congestion router: no legal routing; its least congested one ({} nodes, seed {}, iteration {}) is handed to the model as a hint that breaks {} of its rows",
+                cell,
+                h.congested,
+                h.seed,
+                h.iterations,
+                rmodel.violations(&h.values).len()
+            ),
+            None => println!("{}: negotiated-congestion router: no net order routed every net, the model is solved without a hint", cell),
         }
-        let (outcome, rsolution) =
-            inputs.runner.solve(&rmodel, &rfile, "route", &format!("route_{}", cell), hint.as_ref().map(|h| &h.0))?;
+        if let Some(h) = hint.as_ref().filter(|h| h.congested > 0) {
+            let text: String = h.conflicts.iter().map(|c| real_text(c, real_names) + "\n").collect();
+            let path = models.join(format!("route_{}.congested.txt", attempt));
+            std::fs::write(&path, text).map_err(|e| Error::new(format!("{}: {}", path.display(), e)))?;
+        }
+        let repaired = match &hint {
+            Some(h) if h.congested > 0 => repair(cell, &rmodel, &h.values, inputs, &models, attempt)?,
+            _ => None,
+        };
+        let (outcome, rsolution) = match repaired {
+            Some(solution) => (Outcome::Solved, Some(solution)),
+            None => inputs.runner.solve(&rmodel, &rfile, "route", &format!("route_{}", cell), hint.as_ref().map(|h| &h.values))?,
+        };
         let Some(rsolution) = rsolution.filter(|_| outcome == Outcome::Solved) else {
             println!("{}: retry {}: placement above is unroutable, excluded with its flip twins", cell, attempt + 1);
             cuts.push(place::cut_of(&placement));
@@ -183,6 +211,14 @@ fn build_structural(
         };
         report.route_effort.push((rsolution.effort, rsolution.limit));
         let routing = route::decode(&grid, &rmodel, &nets, &rsolution.values)?;
+        let used: usize = routing.nets.values().map(|r| r.m2_edges.iter().filter(|(a, b)| a.0 != b.0).count()).sum();
+        println!("{}: horizontal Metal2 {} of {} track pitches", cell, used, m2_bound);
+        for (net, route) in &routing.nets {
+            for a in &route.access {
+                let net = real_text(net, real_names);
+                println!("{}: access point of {} on track x = {} nm at y = {} nm, run {}", cell, net, grid.xs[a.x], grid.rows[a.r], if a.up { "up" } else { "down" });
+            }
+        }
 
         // drawing and the rule checker
         let layout = draw::draw(&subckt, &problem, &stack, &template, &fp, &placement, &grid, &routing, rules.area_nm2("M1.d")?, rules.area_nm2("M2.d")?)?;
@@ -193,6 +229,75 @@ fn build_structural(
         return Ok((restore_names(layout, real_names), report));
     }
     Err(Error::new(format!("{}: unroutable after {} retries", cell, description.retries)))
+}
+
+/// Grid columns of the nodes a variable names: occ_m1_x7_r2_NET, use_NET_12_m1_x7_r2_m2_x9_r2.
+pub fn columns(name: &str) -> Vec<usize> {
+    let mut out = Vec::new();
+    for (at, _) in name.match_indices("_x") {
+        let layer = &name[..at];
+        if !(layer.ends_with("m1") || layer.ends_with("m2")) {
+            continue;
+        }
+        let rest = &name[at + 2..];
+        let digits: String = rest.chars().take_while(|c| c.is_ascii_digit()).collect();
+        if !digits.is_empty() && rest[digits.len()..].starts_with("_r") {
+            if let Ok(x) = digits.parse() {
+                out.push(x);
+            }
+        }
+    }
+    out
+}
+
+/// The router's congested hint repaired by CP-SAT in windows around its broken rows: metal outside
+/// the window is held where the hint put it. Each window's model is the whole routing model with
+/// those values fixed, so its answer is an answer of the whole model; a window without an answer
+/// proves nothing, and the next, wider one is tried before the whole model.
+fn repair(
+    cell: &str,
+    rmodel: &crate::lp::Model,
+    hint: &BTreeMap<String, i64>,
+    inputs: &Inputs,
+    models: &Path,
+    attempt: usize,
+) -> Result<Option<crate::solver::Solution>> {
+    let metal = |name: &str| name.starts_with("occ_") || name.starts_with("use_");
+    let set = |v: usize| hint.get(rmodel.name(v)).copied().unwrap_or(0) != 0;
+    let mut hot: Vec<usize> = Vec::new();
+    for row in rmodel.broken_rows(hint) {
+        for v in row.into_iter().filter(|&v| set(v)) {
+            hot.extend(columns(rmodel.name(v)));
+        }
+    }
+    if hot.is_empty() {
+        return Ok(None);
+    }
+    hot.sort();
+    hot.dedup();
+    for (stage, margin) in REPAIR_MARGINS.iter().enumerate() {
+        let free = |x: usize| hot.iter().any(|&h| x + margin >= h && x <= h + margin);
+        let shown: Vec<String> = hot.iter().map(|h| h.to_string()).collect();
+        let mut model = rmodel.clone();
+        let mut held = 0;
+        for v in 0..rmodel.num_vars() {
+            let name = rmodel.name(v);
+            let xs = columns(name);
+            if metal(name) && !xs.is_empty() && !xs.iter().any(|&x| free(x)) {
+                let value = hint.get(name).copied().unwrap_or(0);
+                model.row(&format!("held_{}", name), &[(1, v)], crate::lp::Sense::Eq, value);
+                held += 1;
+            }
+        }
+        println!("{}: repair {}: grid columns within {} of {} free, {} metal variables elsewhere held at the hint", cell, stage + 1, margin, shown.join(" "), held);
+        let file = models.join(format!("repair_{}_{}.lp", attempt, stage + 1));
+        let (outcome, solution) = inputs.runner.solve_within(&model, &file, "route", &format!("repair_{}", cell), Some(hint))?;
+        if let (Outcome::Solved, Some(s)) = (outcome, solution) {
+            return Ok(Some(s));
+        }
+    }
+    println!("{}: repair found no routing, the whole model is solved", cell);
+    Ok(None)
 }
 
 /// Signal nets renamed nNNN_NAME in order of first appearance on the devices, so that every
@@ -352,7 +457,7 @@ MP_O X y VDD VDD sg13_lv_pmos w=840n l=130n
                 Shape { layer: Layer::Metal1, rect, net: Some("VDD".into()) },
                 Shape { layer: Layer::Metal1, rect, net: None },
             ],
-            pins: vec![Pin { name: "n001_S".into(), direction: Direction::Input, pin_use: PinUse::Signal, rects: vec![rect], label_at: (0, 0) }],
+            pins: vec![Pin { name: "n001_S".into(), direction: Direction::Input, pin_use: PinUse::Signal, rects: vec![rect], m2_rects: vec![], label_at: (0, 0) }],
         };
         let restored = restore_names(layout, &real);
         let nets: Vec<Option<&str>> = restored.shapes.iter().map(|s| s.net.as_deref()).collect();
@@ -365,6 +470,16 @@ MP_O X y VDD VDD sg13_lv_pmos w=840n l=130n
         let real: BTreeMap<String, String> =
             [("n001_S", "S"), ("n011_S", "S_b"), ("n000_cob", "cob")].iter().map(|(a, b)| (a.to_string(), b.to_string())).collect();
         assert_eq!(real_text("joins nets VSS and n000_cob, n011_S and n001_S", &real), "joins nets VSS and cob, S_b and S");
+    }
+
+    #[test]
+    fn columns_of_node_names_only() {
+        assert_eq!(columns("occ_m1_x7_r2_n001_S"), vec![7]);
+        assert_eq!(columns("use_n001_S_12_m1_x7_r2_m2_x19_r3"), vec![7, 19]);
+        // a net named like a node part is not read as one
+        assert_eq!(columns("occ_m2_x3_r0_n003_x1"), vec![3]);
+        assert_eq!(columns("use_n003_x1_r2_5_m1_x4_r1_m1_x5_r1"), vec![4, 5]);
+        assert_eq!(columns("contact_n001_S_gate_k1_r2"), Vec::<usize>::new());
     }
 
     #[test]

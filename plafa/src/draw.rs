@@ -234,13 +234,25 @@ pub fn draw(
         }
     }
 
-    // same-net notches and the minimum areas; growth may open notches, so fill again
-    fill_notches(&mut c, Layer::Metal1, stack.m1_space);
-    fill_notches(&mut c, Layer::Metal2, stack.m2_space);
-    grow_small_metal(&mut c, Layer::Metal1, m1_area, stack.m1_width, stack.m1_space, w)?;
-    grow_small_metal(&mut c, Layer::Metal2, m2_area, stack.m2_width, stack.m2_space, w)?;
-    fill_notches(&mut c, Layer::Metal1, stack.m1_space);
-    fill_notches(&mut c, Layer::Metal2, stack.m2_space);
+    // places held for the block router's vias at the access points
+    let mut reserved: Vec<Shape> = Vec::new();
+    for (net, route) in &routing.nets {
+        for a in &route.access {
+            for (layer, rect) in crate::route::access_shapes(grid, fp, a) {
+                reserved.push(Shape { layer, rect, net: Some(net.clone()) });
+            }
+        }
+    }
+
+    // same-net notches and the minimum areas, kept out of other nets' reserved places;
+    // growth may open notches, so fill again
+    fill_notches(&mut c, &reserved, Layer::Metal1, stack.m1_space);
+    fill_notches(&mut c, &reserved, Layer::Metal2, stack.m2_space);
+    grow_small_metal(&mut c, &reserved, Layer::Metal1, m1_area, stack.m1_width, stack.m1_space, (w, h))?;
+    grow_small_metal(&mut c, &reserved, Layer::Metal2, m2_area, stack.m2_width, stack.m2_space, (w, h))?;
+    fill_notches(&mut c, &reserved, Layer::Metal1, stack.m1_space);
+    fill_notches(&mut c, &reserved, Layer::Metal2, stack.m2_space);
+    reserved_clear(&c.shapes, &reserved, stack.m1_space, stack.m2_space)?;
 
     // pins in the schematic's port order
     let mut pins = Vec::new();
@@ -262,14 +274,16 @@ pub fn draw(
         }
         let label_at = if pin_use == PinUse::Signal {
             let route = routing.nets.get(port).ok_or_else(|| Error::new(format!("{}: pin {} is not routed", subckt.name, port)))?;
-            let &(x, r) = route.access.first().ok_or_else(|| Error::new(format!("{}: pin {} has no access point", subckt.name, port)))?;
-            (xs[x], rows[r])
+            let a = route.access.first().ok_or_else(|| Error::new(format!("{}: pin {} has no access point", subckt.name, port)))?;
+            (xs[a.x], rows[a.r])
         } else {
             let rail = if port == "VDD" { template.rails.vdd } else { template.rails.vss };
             (w / 2 / 5 * 5, (rail[0] + rail[1]) / 2)
         };
         let direction = if pin_use == PinUse::Signal { direction } else { Direction::Inout };
-        pins.push(Pin { name: port.clone(), direction, pin_use, rects, label_at });
+        let m2_rects: Vec<Rect> =
+            c.shapes.iter().filter(|s| s.layer == Layer::Metal2 && s.net.as_deref() == Some(port)).map(|s| s.rect).collect();
+        pins.push(Pin { name: port.clone(), direction, pin_use, rects, m2_rects, label_at });
     }
 
     let mut shapes = c.shapes;
@@ -282,8 +296,31 @@ fn poly_to_activ(stack: &Stack) -> i64 {
     stack.gat_d()
 }
 
+/// Every reserved place keeps the spacing rule from other nets' metal.
+fn reserved_clear(shapes: &[Shape], reserved: &[Shape], m1_space: i64, m2_space: i64) -> Result<()> {
+    for place in reserved {
+        let space = if place.layer == Layer::Metal1 { m1_space } else { m2_space };
+        if let Some(s) = shapes.iter().find(|s| s.layer == place.layer && s.net.is_some() && s.net != place.net && s.rect.distance(&place.rect) < space as f64) {
+            return Err(Error::new(format!(
+                "access point of {} at {:?} on {} is covered by {} at {:?}",
+                place.net.as_deref().unwrap_or("-"),
+                place.rect,
+                place.layer.kit_name(),
+                s.net.as_deref().unwrap_or("-"),
+                s.rect
+            )));
+        }
+    }
+    Ok(())
+}
+
+/// True where a rectangle comes nearer than the spacing rule to another net's metal or reserved place.
+fn near_other(c: &Canvas, reserved: &[Shape], layer: Layer, net: &str, r: &Rect, space: i64) -> bool {
+    c.shapes.iter().chain(reserved.iter()).any(|s| s.layer == layer && s.net.as_deref() != Some(net) && s.rect.distance(r) < space as f64)
+}
+
 /// Close gaps narrower than the spacing rule between facing shapes of one net.
-fn fill_notches(c: &mut Canvas, layer: Layer, space: i64) {
+fn fill_notches(c: &mut Canvas, reserved: &[Shape], layer: Layer, space: i64) {
     let nets: BTreeSet<String> = c.shapes.iter().filter(|s| s.layer == layer).filter_map(|s| s.net.clone()).collect();
     for net in nets {
         loop {
@@ -293,10 +330,7 @@ fn fill_notches(c: &mut Canvas, layer: Layer, space: i64) {
             'pairs: for (i, ra) in rects.iter().enumerate() {
                 for rb in rects.iter().skip(i + 1) {
                     if let Some(r) = bridge(ra, rb, space) {
-                        let near_other = c.shapes.iter().any(|s| {
-                            s.layer == layer && s.net.as_deref() != Some(&net) && s.rect.distance(&r) < space as f64
-                        });
-                        if !near_other && !rects.iter().any(|q| q.contains(&r)) {
+                        if !near_other(c, reserved, layer, &net, &r, space) && !rects.iter().any(|q| q.contains(&r)) {
                             fill = Some(r);
                             break 'pairs;
                         }
@@ -327,7 +361,8 @@ fn bridge(ra: &Rect, rb: &Rect, space: i64) -> Option<Rect> {
 }
 
 /// Grow metal pieces below the minimum area, in the first direction that keeps clear of other nets.
-fn grow_small_metal(c: &mut Canvas, layer: Layer, min_area: i64, wire: i64, space: i64, width: i64) -> Result<()> {
+/// Metal2 grows along its track first, because a horizontal stub takes every track it crosses.
+fn grow_small_metal(c: &mut Canvas, reserved: &[Shape], layer: Layer, min_area: i64, wire: i64, space: i64, (width, height): (i64, i64)) -> Result<()> {
     let nets: BTreeSet<String> = c.shapes.iter().filter(|s| s.layer == layer).filter_map(|s| s.net.clone()).collect();
     for net in nets {
         let rects: Vec<Rect> =
@@ -346,17 +381,24 @@ fn grow_small_metal(c: &mut Canvas, layer: Layer, min_area: i64, wire: i64, spac
                 let cx = (r.x0 + r.x1) / 2 / 5 * 5;
                 let (hy0, hy1) = (cy - wire / 2, cy - wire / 2 + wire);
                 let (vx0, vx1) = (cx - wire / 2, cx - wire / 2 + wire);
-                candidates.push(Rect::new(r.x0 - half, hy0, r.x1 + half, hy1));
-                candidates.push(Rect::new(r.x0 - need, hy0, r.x1, hy1));
-                candidates.push(Rect::new(r.x0, hy0, r.x1 + need, hy1));
-                candidates.push(Rect::new(vx0, r.y0 - half, vx1, r.y1 + half));
-                candidates.push(Rect::new(vx0, r.y0 - need, vx1, r.y1));
-                candidates.push(Rect::new(vx0, r.y0, vx1, r.y1 + need));
+                let horizontal = [
+                    Rect::new(r.x0 - half, hy0, r.x1 + half, hy1),
+                    Rect::new(r.x0 - need, hy0, r.x1, hy1),
+                    Rect::new(r.x0, hy0, r.x1 + need, hy1),
+                ];
+                let vertical = [
+                    Rect::new(vx0, r.y0 - half, vx1, r.y1 + half),
+                    Rect::new(vx0, r.y0 - need, vx1, r.y1),
+                    Rect::new(vx0, r.y0, vx1, r.y1 + need),
+                ];
+                if layer == Layer::Metal2 {
+                    candidates.extend(vertical.into_iter().chain(horizontal));
+                } else {
+                    candidates.extend(horizontal.into_iter().chain(vertical));
+                }
             }
             let clear = |g: &Rect| {
-                g.x0 >= space / 2
-                    && g.x1 <= width - space / 2
-                    && !c.shapes.iter().any(|s| s.layer == layer && s.net.as_deref() != Some(&net) && s.rect.distance(g) < space as f64)
+                g.x0 >= space / 2 && g.x1 <= width - space / 2 && g.y0 >= 0 && g.y1 <= height && !near_other(c, reserved, layer, &net, g, space)
             };
             let mut grown = None;
             for g in candidates {
@@ -545,5 +587,69 @@ mod tests {
         let edge = kit_stack().edge();
         assert_eq!(abutted(edge), Vec::<String>::new());
         assert!(abutted(edge - 5).contains(&"Act.b".to_string()));
+    }
+
+    /// Shapes of a case file: `LAYER x0 y0 x1 y1 NET`, or `reserved LAYER ...` for a held place.
+    fn read_case(name: &str) -> (Vec<Shape>, Vec<Shape>) {
+        let path = format!("{}/../tests/cases/draw/{}", env!("CARGO_MANIFEST_DIR"), name);
+        let text = std::fs::read_to_string(&path).unwrap();
+        let (mut shapes, mut reserved) = (Vec::new(), Vec::new());
+        for line in text.lines().filter(|l| !l.starts_with('#') && !l.trim().is_empty()) {
+            let mut words: Vec<&str> = line.split_whitespace().collect();
+            let held = words[0] == "reserved";
+            if held {
+                words.remove(0);
+            }
+            let layer = match words[0] {
+                "Metal1" => Layer::Metal1,
+                "Metal2" => Layer::Metal2,
+                "Via1" => Layer::Via1,
+                other => panic!("{}: layer {}", path, other),
+            };
+            let n: Vec<i64> = words[1..5].iter().map(|w| w.parse().unwrap()).collect();
+            let shape = Shape { layer, rect: Rect::new(n[0], n[1], n[2], n[3]), net: Some(words[5].to_string()) };
+            if held { reserved.push(shape) } else { shapes.push(shape) }
+        }
+        (shapes, reserved)
+    }
+
+    fn metal2_of(c: &Canvas, net: &str) -> Vec<Rect> {
+        c.shapes.iter().filter(|s| s.layer == Layer::Metal2 && s.net.as_deref() == Some(net)).map(|s| s.rect).collect()
+    }
+
+    #[test]
+    fn lone_metal2_pad_grows_along_its_track() {
+        let (rules, _) = kit();
+        let m2_area = rules.area_nm2("M2.d").unwrap();
+        let (shapes, _) = read_case("lone_m2_pad.txt");
+        let pad: Vec<Shape> = shapes.into_iter().filter(|s| s.net.as_deref() == Some("A")).collect();
+        let mut c = Canvas { shapes: pad };
+        assert!(union_area(&metal2_of(&c, "A")) < m2_area);
+        grow_small_metal(&mut c, &[], Layer::Metal2, m2_area, 200, 210, (1920, 3780)).unwrap();
+        let grown = metal2_of(&c, "A");
+        assert!(union_area(&grown) >= m2_area, "{:?}", grown);
+        assert!(grown.iter().all(|r| r.x0 == 860 && r.x1 == 1060), "left its track: {:?}", grown);
+    }
+
+    #[test]
+    fn lone_metal2_pad_keeps_out_of_reserved_places() {
+        let (rules, _) = kit();
+        let m2_area = rules.area_nm2("M2.d").unwrap();
+        let (shapes, reserved) = read_case("lone_m2_pad.txt");
+        let mut c = Canvas { shapes };
+        grow_small_metal(&mut c, &reserved, Layer::Metal2, m2_area, 200, 210, (1920, 3780)).unwrap();
+        let grown = metal2_of(&c, "A");
+        assert!(union_area(&grown) >= m2_area, "{:?}", grown);
+        for r in &grown {
+            for other in c.shapes.iter().chain(reserved.iter()).filter(|s| s.layer == Layer::Metal2 && s.net.as_deref() != Some("A")) {
+                assert!(r.distance(&other.rect) >= 210.0, "{:?} within M2.b of {:?}", r, other);
+            }
+        }
+        // without the held place the pad would have grown down into it
+        let mut free = Canvas { shapes: read_case("lone_m2_pad.txt").0 };
+        grow_small_metal(&mut free, &[], Layer::Metal2, m2_area, 200, 210, (1920, 3780)).unwrap();
+        assert!(metal2_of(&free, "A").iter().any(|r| r.distance(&reserved[0].rect) < 210.0));
+        assert!(reserved_clear(&free.shapes, &reserved, 180, 210).is_err());
+        assert!(reserved_clear(&c.shapes, &reserved, 180, 210).is_ok());
     }
 }

@@ -111,6 +111,7 @@ mod tests {
                 direction: Direction::Input,
                 pin_use: PinUse::Signal,
                 rects: vec![Rect::new(100, 500, 260, 1500)],
+                m2_rects: vec![],
                 label_at: (180, 1000),
             }],
         };

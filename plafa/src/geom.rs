@@ -139,6 +139,8 @@ pub struct Pin {
     pub direction: Direction,
     pub pin_use: PinUse,
     pub rects: Vec<Rect>,
+    /// Metal2 of the pin's own net, part of the pin for the block router
+    pub m2_rects: Vec<Rect>,
     pub label_at: (i64, i64),
 }
 

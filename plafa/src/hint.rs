@@ -5,7 +5,7 @@
 use crate::geom::Rect;
 use crate::lp::Model;
 use crate::place::Problem;
-use crate::route::{access_name, contact_name, grid_edges, occ_name, use_name, EdgeKind, Footprints, Grid, NodeLayer};
+use crate::route::{access_name, contact_name, grid_edges, occ_name, run_name, use_name, EdgeKind, Footprints, Grid, NodeLayer};
 use std::cmp::Reverse;
 use std::collections::{BTreeMap, BTreeSet, BinaryHeap};
 
@@ -29,6 +29,11 @@ struct Graph {
     /// pads against pads: [contact, via] at this node against [contact, via] at the other
     pad_pad: [[Vec<Vec<Node>>; 2]; 2],
     edge_ends: Vec<(Node, Node, EdgeKind)>,
+    /// Metal2 nodes that an access point at this Metal1 node holds, for a run down and a run up
+    access_holds: Vec<[Option<Vec<Node>>; 2]>,
+    /// Metal2 pad and run of an access point at this Metal1 node, down and up
+    access_rects: Vec<[Option<(Rect, Rect)>; 2]>,
+    m2_space: i64,
 }
 
 impl Graph {
@@ -42,6 +47,39 @@ impl Graph {
     }
 
     fn new(grid: &Grid, fp: &Footprints, m1_space: i64, m2_space: i64) -> Graph {
+        let graph = Graph::build(grid, fp, m1_space, m2_space);
+        graph.with_access(grid, fp, m2_space)
+    }
+
+    /// The Metal2 nodes kept free by the pad and run of an access point, as the model's rows keep them.
+    fn with_access(mut self, grid: &Grid, fp: &Footprints, m2_space: i64) -> Graph {
+        let keep = m2_space / 2;
+        for &x in &grid.tracks {
+            for r in 0..self.nr {
+                let pad = Rect::new(grid.xs[x] - fp.via_pad_m2.0, grid.rows[r] - fp.via_pad_m2.1, grid.xs[x] + fp.via_pad_m2.0, grid.rows[r] + fp.via_pad_m2.1);
+                for (d, up) in [false, true].into_iter().enumerate() {
+                    let run = crate::route::run_rect(grid, fp, x, r, up);
+                    if run.y0 < keep || run.y1 > grid.height - keep {
+                        continue;
+                    }
+                    let held: Vec<Node> = (0..self.nr)
+                        .filter(|&rb| {
+                            let wire = Rect::new(grid.xs[x] - fp.m2_wire.0, grid.rows[rb] - fp.m2_wire.1, grid.xs[x] + fp.m2_wire.0, grid.rows[rb] + fp.m2_wire.1);
+                            let pad_b = Rect::new(grid.xs[x] - fp.via_pad_m2.0, grid.rows[rb] - fp.via_pad_m2.1, grid.xs[x] + fp.via_pad_m2.0, grid.rows[rb] + fp.via_pad_m2.1);
+                            wire.distance(&run) < m2_space as f64 || wire.distance(&pad) < m2_space as f64 || pad_b.distance(&run) < m2_space as f64
+                        })
+                        .map(|rb| self.id(NodeLayer::Metal2, x, rb))
+                        .collect();
+                    let v = self.id(NodeLayer::Metal1, x, r);
+                    self.access_holds[v][d] = Some(held);
+                    self.access_rects[v][d] = Some((pad, run));
+                }
+            }
+        }
+        self
+    }
+
+    fn build(grid: &Grid, fp: &Footprints, m1_space: i64, m2_space: i64) -> Graph {
         let (nx, nr) = (grid.xs.len(), grid.rows.len());
         let total = 2 * nx * nr;
         let tracks: BTreeSet<usize> = grid.tracks.iter().copied().collect();
@@ -55,6 +93,9 @@ impl Graph {
             near_via: vec![Vec::new(); total],
             pad_pad: Default::default(),
             edge_ends: Vec::new(),
+            access_holds: vec![[None, None]; total],
+            access_rects: vec![[None, None]; total],
+            m2_space,
         };
         for x in 0..nx {
             for r in 0..nr {
@@ -69,8 +110,10 @@ impl Graph {
         for (e, edge) in grid_edges(grid).iter().enumerate() {
             let a = g.id(edge.a.0, edge.a.1, edge.a.2);
             let b = g.id(edge.b.0, edge.b.1, edge.b.2);
+            // horizontal Metal2 takes every track it crosses from the block router
             let cost = match edge.kind {
                 EdgeKind::Metal1 => 2,
+                EdgeKind::Metal2 if crate::route::horizontal_m2(edge) => 20,
                 EdgeKind::Metal2 => 3,
                 EdgeKind::Via1 => 8,
             };
@@ -131,6 +174,9 @@ struct Tree {
     edges: BTreeSet<usize>,
     contacts: Vec<Node>,
     access: Vec<Node>,
+    /// run direction of each access point (1 up) and the Metal2 nodes it holds
+    access_dirs: Vec<usize>,
+    held: BTreeSet<Node>,
     pads: BTreeSet<Node>,
     vias: BTreeSet<Node>,
 }
@@ -145,6 +191,8 @@ struct Router<'a> {
     users: Vec<Vec<usize>>,
     pad_users: Vec<Vec<usize>>,
     via_users: Vec<Vec<usize>>,
+    held_users: Vec<Vec<usize>>,
+    m2_bound: usize,
     fixed: Vec<Option<usize>>,
     history: Vec<i64>,
     present: i64,
@@ -160,8 +208,11 @@ impl<'a> Router<'a> {
                 return i64::MAX / 4;
             }
         }
-        // pads of other nets that reach this node
+        // pads of other nets that reach this node; a supply strap's pad never moves
         for &u in &self.g.near_pad[v] {
+            if self.fixed[u].is_some_and(|m| m != n) {
+                return i64::MAX / 4;
+            }
             count += self.pad_users[u].iter().filter(|&&m| m != n).count() as i64;
         }
         for &u in &self.g.near_via[v] {
@@ -175,7 +226,37 @@ impl<'a> Router<'a> {
         if o >= i64::MAX / 8 {
             return o;
         }
-        1 + self.history[v] + self.present * o
+        let held = self.held_users[v].iter().filter(|&&m| m != n).count() as i64;
+        1 + self.history[v] + self.present * (o + held)
+    }
+
+    /// Cost of an access point's held Metal2 against other nets' wires and access points.
+    fn hold_cost(&self, v: Node, d: usize, n: usize) -> i64 {
+        let held = self.g.access_holds[v][d].as_deref().unwrap_or(&[]);
+        let wires: i64 = held
+            .iter()
+            .map(|&u| self.history[u] + self.present * self.users[u].iter().filter(|&&m| m != n).count() as i64)
+            .sum();
+        wires + self.present * self.access_clashes(v, d, n)
+    }
+
+    /// Access points of other nets whose pads or runs come within M2.b of this one's.
+    fn access_clashes(&self, v: Node, d: usize, n: usize) -> i64 {
+        let Some((pad, run)) = self.g.access_rects[v][d] else { return 0 };
+        let space = self.g.m2_space as f64;
+        let mut count = 0;
+        for (m, tree) in self.trees.iter().enumerate() {
+            if m == n {
+                continue;
+            }
+            for (i, &u) in tree.access.iter().enumerate() {
+                let Some((pad_b, run_b)) = self.g.access_rects[u][tree.access_dirs[i]] else { continue };
+                if [pad, run].iter().any(|a| [pad_b, run_b].iter().any(|b| a.distance(b) < space)) {
+                    count += 1;
+                }
+            }
+        }
+        count
     }
 
     fn pad_cost(&self, v: Node, n: usize, via: bool) -> i64 {
@@ -184,7 +265,10 @@ impl<'a> Router<'a> {
         if o >= i64::MAX / 8 {
             return o;
         }
-        o += self.pad_clash(v, n, via);
+        o = o.saturating_add(self.pad_clash(v, n, via));
+        if o >= i64::MAX / 8 {
+            return o;
+        }
         self.present * o
     }
 
@@ -194,6 +278,9 @@ impl<'a> Router<'a> {
         let mut count = 0;
         for (j, users) in [&self.pad_users, &self.via_users].into_iter().enumerate() {
             for &u in &self.g.pad_pad[i][j][v] {
+                if j == 0 && self.fixed[u].is_some_and(|m| m != n) {
+                    return i64::MAX / 4;
+                }
                 count += users[u].iter().filter(|&&m| m != n).count() as i64;
             }
         }
@@ -302,46 +389,37 @@ impl<'a> Router<'a> {
         if let Some(k) = self.grid.narrow_column(&self.grid.terminals[terms[0]]) {
             taken_rows.insert(k, root % self.g.nr);
         }
-        // pins reach two Metal2 tracks
+        // pins reach two Metal2 tracks: each access point is a search target, priced with its pad and run
         if self.ports.contains(&self.nets[n]) {
-            loop {
-                let on_tracks: BTreeSet<usize> = tree
-                    .nodes
-                    .iter()
-                    .map(|&v| self.g.at(v))
-                    .filter(|&(l, x, _)| l == NodeLayer::Metal1 && self.grid.tracks.contains(&x))
-                    .map(|(_, x, _)| x)
-                    .collect();
-                if on_tracks.len() >= 2 {
-                    break;
-                }
+            for _ in 0..2 {
                 let starts: Vec<(Node, i64)> = tree.nodes.iter().map(|&v| (v, 0)).collect();
+                let taken: BTreeSet<usize> = tree.access.iter().map(|&v| self.g.at(v).1).collect();
                 let mut targets = BTreeMap::new();
-                for &x in &self.grid.tracks {
-                    if !on_tracks.contains(&x) {
-                        for r in 0..self.g.nr {
-                            let v = self.g.id(NodeLayer::Metal1, x, r);
-                            targets.insert(v, self.pad_cost(v, n, true));
+                let mut dirs = BTreeMap::new();
+                for &x in self.grid.tracks.iter().filter(|x| !taken.contains(x)) {
+                    for r in 0..self.g.nr {
+                        let v = self.g.id(NodeLayer::Metal1, x, r);
+                        for d in 0..2 {
+                            if self.g.access_holds[v][d].is_none() {
+                                continue;
+                            }
+                            let c = self.pad_cost(v, n, true).saturating_add(self.hold_cost(v, d, n));
+                            if c < i64::MAX / 8 && targets.get(&v).is_none_or(|&b| c < b) {
+                                targets.insert(v, c);
+                                dirs.insert(v, d);
+                            }
                         }
                     }
                 }
                 let Some((nodes, edges, _)) = self.search(n, &starts, &targets) else { return false };
+                let v = nodes[0];
+                let d = dirs[&v];
                 tree.nodes.extend(nodes);
                 tree.edges.extend(edges);
+                tree.access.push(v);
+                tree.access_dirs.push(d);
+                tree.held.extend(self.g.access_holds[v][d].iter().flatten().copied());
             }
-            let mut by_track: BTreeMap<usize, (i64, Node)> = BTreeMap::new();
-            for &v in &tree.nodes {
-                let (l, x, _) = self.g.at(v);
-                if l == NodeLayer::Metal1 && self.grid.tracks.contains(&x) {
-                    let c = self.pad_cost(v, n, true);
-                    if by_track.get(&x).is_none_or(|&(b, _)| c < b) {
-                        by_track.insert(x, (c, v));
-                    }
-                }
-            }
-            let mut best: Vec<(i64, Node)> = by_track.values().copied().collect();
-            best.sort();
-            tree.access = best.iter().take(2).map(|&(_, v)| v).collect();
         }
         tree.contacts = chosen.into_iter().map(|c| c.unwrap()).collect();
         for &e in &tree.edges {
@@ -360,12 +438,32 @@ impl<'a> Router<'a> {
         for &v in tree.vias.iter().chain(tree.access.iter()) {
             self.via_users[v].push(n);
         }
+        for &v in &tree.held {
+            self.held_users[v].push(n);
+        }
         self.trees[n] = tree;
         true
     }
 
+    fn describe(&self, v: Node) -> String {
+        let (layer, x, r) = self.g.at(v);
+        let names = |list: &[usize]| list.iter().map(|&n| self.nets[n].as_str()).collect::<Vec<_>>().join(",");
+        let near: BTreeSet<usize> = self.g.near_wire[v].iter().flat_map(|&u| self.users[u].iter().copied()).collect();
+        format!(
+            "{:?} x{} r{}: wire {} pad {} via {} held {} near {}",
+            layer,
+            x,
+            r,
+            names(&self.users[v]),
+            names(&self.pad_users[v]),
+            names(&self.via_users[v]),
+            names(&self.held_users[v]),
+            names(&near.into_iter().collect::<Vec<_>>())
+        )
+    }
+
     fn rip_up(&mut self, n: usize) {
-        for list in self.users.iter_mut().chain(self.pad_users.iter_mut()).chain(self.via_users.iter_mut()) {
+        for list in self.users.iter_mut().chain(self.pad_users.iter_mut()).chain(self.via_users.iter_mut()).chain(self.held_users.iter_mut()) {
             list.retain(|&m| m != n);
         }
         self.trees[n] = Tree::default();
@@ -374,16 +472,46 @@ impl<'a> Router<'a> {
     /// Nodes where two nets come too close; empty when the routing is legal as far as the router sees.
     fn congested(&self) -> BTreeSet<Node> {
         let mut out = BTreeSet::new();
+        // past the cell's bound every horizontal Metal2 edge counts as congested
+        let horizontal: Vec<usize> = self
+            .trees
+            .iter()
+            .flat_map(|t| t.edges.iter().copied())
+            .filter(|&e| {
+                let (a, b, kind) = self.g.edge_ends[e];
+                kind == EdgeKind::Metal2 && self.g.at(a).1 != self.g.at(b).1
+            })
+            .collect();
+        if horizontal.len() > self.m2_bound {
+            for e in horizontal {
+                let (a, b, _) = self.g.edge_ends[e];
+                out.insert(a);
+                out.insert(b);
+            }
+        }
         for (n, tree) in self.trees.iter().enumerate() {
             for &v in &tree.nodes {
                 let mut o = self.others(v, n, &self.g.near_wire[v]);
                 if tree.pads.contains(&v) {
-                    o += self.others(v, n, &self.g.near_pad[v]) + self.pad_clash(v, n, false);
+                    o = o.saturating_add(self.others(v, n, &self.g.near_pad[v])).saturating_add(self.pad_clash(v, n, false));
                 }
                 if tree.vias.contains(&v) || tree.access.contains(&v) {
-                    o += self.others(v, n, &self.g.near_via[v]) + self.pad_clash(v, n, true);
+                    o = o.saturating_add(self.others(v, n, &self.g.near_via[v])).saturating_add(self.pad_clash(v, n, true));
                 }
                 if o > 0 {
+                    out.insert(v);
+                }
+            }
+            // held Metal2 of an access point against other nets' wires and held places
+            for (i, &v) in tree.access.iter().enumerate() {
+                let held = self.g.access_holds[v][tree.access_dirs[i]].as_deref().unwrap_or(&[]);
+                for &u in held {
+                    if self.users[u].iter().any(|&m| m != n) {
+                        out.insert(v);
+                        out.insert(u);
+                    }
+                }
+                if self.access_clashes(v, tree.access_dirs[i], n) > 0 {
                     out.insert(v);
                 }
             }
@@ -412,8 +540,19 @@ impl Grid {
     }
 }
 
-/// Route every net by negotiated congestion and return a complete hint for the routing model.
-pub fn hint(problem: &Problem, grid: &Grid, fp: &Footprints, spaces: (i64, i64, i64), model: &Model, nets: &[String]) -> Option<(BTreeMap<String, i64>, u64, usize)> {
+/// The router's answer: a legal routing, or where none was found its least congested one.
+pub struct Hint {
+    pub values: BTreeMap<String, i64>,
+    pub seed: u64,
+    pub iterations: usize,
+    pub congested: usize,
+    /// each congested node with the nets on it and near it, for reading a cell that did not route
+    pub conflicts: Vec<String>,
+}
+
+/// Route every net by negotiated congestion; the least congested state over all seeds is kept,
+/// and a legal one ends the search.
+pub fn hint(problem: &Problem, grid: &Grid, fp: &Footprints, spaces: (i64, i64, i64), m2_bound: usize, model: &Model, nets: &[String]) -> Option<Hint> {
     let g = Graph::new(grid, fp, spaces.0, spaces.1);
     let ports: BTreeSet<String> = problem.ports.iter().filter(|p| !Problem::is_supply(p)).cloned().collect();
     let mut routed = Vec::new();
@@ -426,6 +565,7 @@ pub fn hint(problem: &Problem, grid: &Grid, fp: &Footprints, spaces: (i64, i64, 
             routed.push(n);
         }
     }
+    let mut best: Option<Hint> = None;
     for seed in SEEDS {
         let total = g.exists.len();
         let mut fixed = vec![None; total];
@@ -444,6 +584,8 @@ pub fn hint(problem: &Problem, grid: &Grid, fp: &Footprints, spaces: (i64, i64, 
             users: vec![Vec::new(); total],
             pad_users: vec![Vec::new(); total],
             via_users: vec![Vec::new(); total],
+            held_users: vec![Vec::new(); total],
+            m2_bound,
             fixed,
             history: vec![0; total],
             present: 1,
@@ -472,8 +614,12 @@ pub fn hint(problem: &Problem, grid: &Grid, fp: &Footprints, spaces: (i64, i64, 
                 break;
             }
             let congested = router.congested();
+            if best.as_ref().is_none_or(|b| congested.len() < b.congested) {
+                let conflicts = congested.iter().map(|&v| router.describe(v)).collect();
+                best = Some(Hint { values: values(&router, grid, model, nets), seed, iterations: iteration + 1, congested: congested.len(), conflicts });
+            }
             if congested.is_empty() {
-                return Some((values(&router, grid, model, nets), seed, iteration + 1));
+                return best;
             }
             outcome = format!("{} nodes still congested after {} iterations", congested.len(), iteration + 1);
             for &v in &congested {
@@ -483,7 +629,7 @@ pub fn hint(problem: &Problem, grid: &Grid, fp: &Footprints, spaces: (i64, i64, 
         }
         println!("  router: seed {}: {}", seed, outcome);
     }
-    None
+    best
 }
 
 /// Every variable of the model, set from the routed trees.
@@ -511,6 +657,7 @@ fn values(router: &Router, grid: &Grid, model: &Model, nets: &[String]) -> BTree
         for (a, &v) in tree.access.iter().enumerate() {
             let (_, x, r) = g.at(v);
             ones.insert(access_name(a, net, x, r));
+            ones.insert(run_name(a, net, x, r, tree.access_dirs[a] == 1));
         }
         // flows along the tree from the first terminal's contact
         let root = tree.contacts[0];

@@ -65,11 +65,17 @@ pub fn lef_text(cell: &CellLayout, site: &str) -> Result<String> {
         for rect in sorted(pin.rects.iter()) {
             line(format!("        {}", rect_statement(&rect)));
         }
+        if !pin.m2_rects.is_empty() {
+            line("      LAYER Metal2 ;".to_string());
+            for rect in sorted(pin.m2_rects.iter()) {
+                line(format!("        {}", rect_statement(&rect)));
+            }
+        }
         line("    END".to_string());
         line(format!("  END {}", pin.name));
     }
 
-    // Obstructions
+    // Obstructions: only metal of nets that are not pins
     let is_pin_net = |net: &Option<String>| {
         net.as_ref().is_some_and(|net| cell.pins.iter().any(|pin| &pin.name == net))
     };
@@ -80,7 +86,10 @@ pub fn lef_text(cell: &CellLayout, site: &str) -> Result<String> {
             .map(|shape| &shape.rect),
     );
     let metal2 = sorted(
-        cell.shapes.iter().filter(|shape| shape.layer == Layer::Metal2).map(|shape| &shape.rect),
+        cell.shapes
+            .iter()
+            .filter(|shape| shape.layer == Layer::Metal2 && !is_pin_net(&shape.net))
+            .map(|shape| &shape.rect),
     );
     if !metal1.is_empty() || !metal2.is_empty() {
         line("  OBS".to_string());
@@ -152,6 +161,7 @@ mod tests {
             direction,
             pin_use,
             rects: vec![rect],
+            m2_rects: if name == "Y" { vec![Rect::new(0, 1000, 960, 1200)] } else { vec![] },
             label_at: (0, 0),
         };
         CellLayout {
@@ -162,6 +172,7 @@ mod tests {
                 shape(Layer::Metal1, Rect::new(100, 500, 260, 1500), Some("Y")),
                 shape(Layer::Metal1, Rect::new(500, 500, 660, 1505), Some("net1")),
                 shape(Layer::Metal2, Rect::new(0, 1000, 960, 1200), Some("Y")),
+                shape(Layer::Metal2, Rect::new(380, 1600, 580, 2400), Some("net1")),
                 shape(Layer::Metal1, Rect::new(0, -220, 960, 220), Some("VSS")),
             ],
             pins: vec![
@@ -223,8 +234,15 @@ mod tests {
             obstructions,
             [
                 ("Metal1".to_string(), "0.5 0.5 0.66 1.505".to_string()),
-                ("Metal2".to_string(), "0 1 0.96 1.2".to_string()),
+                ("Metal2".to_string(), "0.38 1.6 0.58 2.4".to_string()),
             ]
         );
+        // the pin's own Metal2 is in its port, not an obstruction
+        let port_layers: Vec<String> = lef.pins[0]
+            .ports
+            .iter()
+            .flat_map(|port| port.layers.iter().map(|layer| layer.layer_name.clone()))
+            .collect();
+        assert_eq!(port_layers, ["Metal1", "Metal2"]);
     }
 }

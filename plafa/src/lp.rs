@@ -81,6 +81,24 @@ impl Model {
         self.rows.push((name, terms, sense, rhs));
     }
 
+    /// Variable indices of each row that an assignment breaks.
+    pub fn broken_rows(&self, values: &BTreeMap<String, i64>) -> Vec<Vec<usize>> {
+        let value = |v: usize| values.get(&self.vars[v].0).copied().unwrap_or(0);
+        let mut out = Vec::new();
+        for (_, terms, sense, rhs) in &self.rows {
+            let sum: i64 = terms.iter().map(|&(c, v)| c * value(v)).sum();
+            let ok = match sense {
+                Sense::Le => sum <= *rhs,
+                Sense::Ge => sum >= *rhs,
+                Sense::Eq => sum == *rhs,
+            };
+            if !ok {
+                out.push(terms.iter().map(|&(_, v)| v).collect());
+            }
+        }
+        out
+    }
+
     pub fn minimise(&mut self, v: usize, weight: i64) {
         *self.objective.entry(v).or_insert(0) += weight;
     }

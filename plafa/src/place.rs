@@ -171,7 +171,7 @@ fn yname(d: &Device, k: usize, flip: bool) -> String {
 }
 
 /// Write the placement model of one cell.
-pub fn model(problem: &Problem, stack: &Stack, cuts: &[Cut]) -> Model {
+pub fn model(problem: &Problem, stack: &Stack, cuts: &[Cut], min_sites: i64) -> Model {
     let mut m = Model::new();
     let cell = &problem.cell;
     let k_max = problem.slots;
@@ -376,6 +376,9 @@ pub fn model(problem: &Problem, stack: &Stack, cuts: &[Cut]) -> Model {
         t.push((-1, p));
     }
     m.row("width_in_sites", &t, Sense::Ge, 2 * stack.edge());
+    if min_sites > 0 {
+        m.row("width_floor", &[(1, sites)], Sense::Ge, min_sites);
+    }
     m.minimise(sites, WEIGHT_SITES);
     for &p in &pitch {
         m.minimise(p, WEIGHT_RAW / 5);

@@ -42,6 +42,7 @@ pub struct Grid {
     /// indices into xs that lie on a Metal2 track
     pub tracks: Vec<usize>,
     pub width: i64,
+    pub height: i64,
     pub terminals: Vec<Terminal>,
     /// nodes held by a supply strap: (x index, row, net)
     pub fixed: Vec<(usize, usize, String)>,
@@ -58,6 +59,8 @@ pub struct Footprints {
     pub via_pad_m2: (i64, i64),
     pub m2_wire: (i64, i64),
     pub via: i64,
+    /// Metal2 run that an access point keeps free along its track, from the via's centre
+    pub access_run: i64,
 }
 
 impl Footprints {
@@ -75,6 +78,8 @@ impl Footprints {
             via_pad_m2: (half(stack.via + 2 * m2c).max(stack.m2_width / 2), stack.via / 2 + m2c1),
             m2_wire: (stack.m2_width / 2, stack.m2_width / 2),
             via: stack.via,
+            // OpenROAD takes a via access point only where a stub of three wire widths leaves it
+            access_run: 3 * stack.m2_width,
         })
     }
 }
@@ -190,7 +195,7 @@ impl Grid {
             .filter(|&k| cols[k + 1].x - cols[k].x < stack.gap(crate::stack::Gap::PadSameRow))
             .map(|k| (k, k + 1))
             .collect();
-        Ok(Grid { xs, rows: stack.rows.clone(), tracks, width, terminals, fixed, narrow })
+        Ok(Grid { xs, rows: stack.rows.clone(), tracks, width, height: stack.height, terminals, fixed, narrow })
     }
 }
 
@@ -201,8 +206,38 @@ pub struct NetRoute {
     pub m2_edges: Vec<((usize, usize), (usize, usize))>,
     pub vias: Vec<(usize, usize)>,
     pub contacts: Vec<(usize, usize)>,
-    pub access: Vec<(usize, usize)>,
+    pub access: Vec<AccessPoint>,
     pub m1_nodes: Vec<(usize, usize)>,
+}
+
+/// A reserved, undrawn Via1 of a pin's net and the direction of its free Metal2 run.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct AccessPoint {
+    pub x: usize,
+    pub r: usize,
+    pub up: bool,
+}
+
+/// The places an access point holds for the block router: Metal1 pad, Metal2 pad and Metal2 run.
+pub fn access_shapes(grid: &Grid, fp: &Footprints, a: &AccessPoint) -> [(crate::geom::Layer, Rect); 3] {
+    use crate::geom::Layer;
+    let (x, y) = (grid.xs[a.x], grid.rows[a.r]);
+    [
+        (Layer::Metal1, rect_at(x, y, fp.via_pad_m1)),
+        (Layer::Metal2, rect_at(x, y, fp.via_pad_m2)),
+        (Layer::Metal2, run_rect(grid, fp, a.x, a.r, a.up)),
+    ]
+}
+
+/// The free Metal2 run of an access point, from the via's centre along the track.
+pub fn run_rect(grid: &Grid, fp: &Footprints, x: usize, r: usize, up: bool) -> Rect {
+    let (cx, cy) = (grid.xs[x], grid.rows[r]);
+    let half = fp.m2_wire.0;
+    if up {
+        Rect::new(cx - half, cy, cx + half, cy + fp.access_run)
+    } else {
+        Rect::new(cx - half, cy - fp.access_run, cx + half, cy)
+    }
 }
 
 #[derive(Debug, Clone)]
@@ -271,12 +306,21 @@ pub fn access_name(a: usize, net: &str, x: usize, r: usize) -> String {
     format!("access{}_{}_{}", a, net, node_name(NodeLayer::Metal1, x, r))
 }
 
+pub fn run_name(a: usize, net: &str, x: usize, r: usize, up: bool) -> String {
+    format!("run{}_{}_{}_{}", a, net, node_name(NodeLayer::Metal1, x, r), if up { "up" } else { "down" })
+}
+
+/// Horizontal Metal2 edges, which the cell's bound counts.
+pub fn horizontal_m2(edge: &Edge) -> bool {
+    edge.kind == EdgeKind::Metal2 && edge.a.1 != edge.b.1
+}
+
 pub fn node_name(layer: NodeLayer, x: usize, r: usize) -> String {
     format!("{}_x{}_r{}", if layer == NodeLayer::Metal1 { "m1" } else { "m2" }, x, r)
 }
 
 /// Write the routing model of a placed cell.
-pub fn model(problem: &Problem, grid: &Grid, fp: &Footprints, spaces: (i64, i64, i64)) -> Result<(Model, Vec<String>)> {
+pub fn model(problem: &Problem, grid: &Grid, fp: &Footprints, spaces: (i64, i64, i64), m2_bound: usize) -> Result<(Model, Vec<String>)> {
     let (m1_space, m2_space, via_space) = spaces;
     let signal: BTreeSet<String> = grid.terminals.iter().map(|t| t.net.clone()).filter(|n| !Problem::is_supply(n)).collect();
     let mut nets: Vec<String> = signal.into_iter().collect();
@@ -331,6 +375,9 @@ pub fn model(problem: &Problem, grid: &Grid, fp: &Footprints, spaces: (i64, i64,
     let mut m2_pad_use: BTreeMap<(usize, usize), Vec<(usize, usize)>> = BTreeMap::new();
     let mut incident: BTreeMap<(NodeLayer, usize, usize, usize), Vec<usize>> = BTreeMap::new();
     let mut gate_pads: BTreeMap<(String, usize), usize> = BTreeMap::new();
+    let mut access_vias: Vec<(usize, usize, usize)> = Vec::new();
+    let mut runs: Vec<(usize, usize, Rect)> = Vec::new();
+    let mut horizontal: Vec<(i64, usize)> = Vec::new();
     for (n, net) in nets.iter().enumerate() {
         if Problem::is_supply(net) {
             continue;
@@ -354,6 +401,9 @@ pub fn model(problem: &Problem, grid: &Grid, fp: &Footprints, spaces: (i64, i64,
             b.m.row(&format!("use_ends_b_{}_{}", net, e), &[(1, u), (-1, ob)], Sense::Le, 0);
             incident.entry((edge.a.0, edge.a.1, edge.a.2, n)).or_default().push(u);
             incident.entry((edge.b.0, edge.b.1, edge.b.2, n)).or_default().push(u);
+            if horizontal_m2(edge) {
+                horizontal.push((1, u));
+            }
             if edge.kind == EdgeKind::Via1 {
                 via_use.entry((edge.a.1, edge.a.2)).or_default().push((1, u));
                 via_pad_use.entry((edge.a.1, edge.a.2)).or_default().push((n, u));
@@ -401,7 +451,24 @@ pub fn model(problem: &Problem, grid: &Grid, fp: &Footprints, spaces: (i64, i64,
                             let v = b.m.bin(&access_name(a, net, x, r));
                             b.m.row(&format!("access_on_net{}_{}_x{}_r{}", a, net, x, r), &[(1, v), (-1, o)], Sense::Le, 0);
                             list.push((x, r, v));
+                            // the undrawn via keeps the exclusions of a drawn one on both metals
                             via_pad_use.entry((x, r)).or_default().push((n, v));
+                            m2_pad_use.entry((x, r)).or_default().push((n, v));
+                            access_vias.push((x, r, v));
+                            // and a free run along the track in one direction, inside the cell's height
+                            let keep = m2_space / 2;
+                            let mut dirs = vec![(-1, v)];
+                            for up in [false, true] {
+                                let rect = run_rect(grid, fp, x, r, up);
+                                if rect.y0 < keep || rect.y1 > grid.height - keep {
+                                    continue;
+                                }
+                                let u = b.m.bin(&run_name(a, net, x, r, up));
+                                b.m.row(&format!("run_of_access{}_{}_x{}_r{}_{}", a, net, x, r, up as u8), &[(1, u), (-1, v)], Sense::Le, 0);
+                                dirs.push((1, u));
+                                runs.push((n, u, rect));
+                            }
+                            b.m.row(&format!("access_has_run{}_{}_x{}_r{}", a, net, x, r), &dirs, Sense::Ge, 0);
                         }
                     }
                 }
@@ -625,6 +692,59 @@ pub fn model(problem: &Problem, grid: &Grid, fp: &Footprints, spaces: (i64, i64,
             }
         }
     }
+
+    // the access points' vias keep V1.b from every other via
+    for &(xa, ra, v) in &access_vias {
+        let via = grid_via_rect(grid, xa, ra, fp);
+        for &xb in &grid.tracks {
+            for rb in 0..nr {
+                if (xa, ra) == (xb, rb) || via.distance(&grid_via_rect(grid, xb, rb, fp)) >= via_space as f64 {
+                    continue;
+                }
+                for &(_, w) in via_use.get(&(xb, rb)).map(|l| l.as_slice()).unwrap_or(&[]) {
+                    b.m.row(&format!("V1_b_access_{}_{}", node_name(NodeLayer::Metal1, xa, ra), node_name(NodeLayer::Metal1, xb, rb)), &[(1, v), (1, w)], Sense::Le, 1);
+                }
+                for &(xc, rc, w) in &access_vias {
+                    if (xc, rc) == (xb, rb) && (xa, ra) < (xb, rb) {
+                        b.m.row(&format!("V1_b_accesses_{}_{}", node_name(NodeLayer::Metal1, xa, ra), node_name(NodeLayer::Metal1, xb, rb)), &[(1, v), (1, w)], Sense::Le, 1);
+                    }
+                }
+            }
+        }
+    }
+
+    // free runs against other nets' Metal2 wires, pads and runs; a run covers its own node too
+    for (i, &(n, u, run)) in runs.iter().enumerate() {
+        let tag = b.m.name(u).trim_start_matches("run").to_string();
+        for &xb in &grid.tracks {
+            for rb in 0..nr {
+                let node = node_name(NodeLayer::Metal2, xb, rb);
+                if run.distance(&rect_at(grid.xs[xb], grid.rows[rb], fp.m2_wire)) < m2_space as f64 {
+                    let mut t = vec![(1, u)];
+                    t.extend(nets_at(&b, NodeLayer::Metal2, xb, rb).into_iter().filter(|&(m, _)| m != n).map(|(_, w)| (1, w)));
+                    if t.len() > 1 {
+                        b.m.row(&format!("M2_b_run{}_{}", tag, node), &t, Sense::Le, 1);
+                    }
+                }
+                if run.distance(&rect_at(grid.xs[xb], grid.rows[rb], fp.via_pad_m2)) < m2_space as f64 {
+                    for &(m, w) in m2_pad_use.get(&(xb, rb)).map(|l| l.as_slice()).unwrap_or(&[]) {
+                        if m != n {
+                            b.m.row(&format!("M2_b_run{}_pad_{}_{}", tag, node, b.m.name(w).to_string()), &[(1, u), (1, w)], Sense::Le, 1);
+                        }
+                    }
+                }
+            }
+        }
+        for &(m, w, other) in &runs[i + 1..] {
+            if m != n && run.distance(&other) < m2_space as f64 {
+                let name = format!("M2_b_runs{}_{}", tag, b.m.name(w).to_string());
+                b.m.row(&name, &[(1, u), (1, w)], Sense::Le, 1);
+            }
+        }
+    }
+
+    // the cell's bound on horizontal Metal2
+    b.m.row("m2_horizontal_bound", &horizontal, Sense::Le, m2_bound as i64);
     Ok((b.m, nets))
 }
 
@@ -667,7 +787,11 @@ pub fn decode(grid: &Grid, m: &Model, nets: &[String], values: &BTreeMap<String,
             for &x in &grid.tracks {
                 for r in 0..nr {
                     if on(access_name(a, net, x, r)) {
-                        route.access.push((x, r));
+                        let up = on(run_name(a, net, x, r, true));
+                        if !up && !on(run_name(a, net, x, r, false)) {
+                            return Err(Error::new(format!("routing solution gives the access point of {} at x{} r{} no run", net, x, r)));
+                        }
+                        route.access.push(AccessPoint { x, r, up });
                     }
                 }
             }
@@ -719,7 +843,7 @@ fn prune(route: &mut NetRoute) {
     route.m1_edges.retain(|(a, _)| seen.contains(&(1, a.0, a.1)));
     route.m2_edges.retain(|(a, _)| seen.contains(&(2, a.0, a.1)));
     route.vias.retain(|v| seen.contains(&(1, v.0, v.1)));
-    route.access.retain(|v| seen.contains(&(1, v.0, v.1)));
+    route.access.retain(|a| seen.contains(&(1, a.x, a.r)));
     route.m1_nodes = seen.iter().filter(|n| n.0 == 1).map(|n| (n.1, n.2)).collect();
 }
 
@@ -765,13 +889,16 @@ mod tests {
 
     #[test]
     fn router_hint_satisfies_the_model() {
-        let (problem, stack, placement) = inverter(3);
+        // three sites hold two tracks, too few for two access points of each of two pins
+        let (problem, stack, placement) = inverter(4);
         let (rules, _) = crate::stack::tests::kit();
         let fp = Footprints::new(&stack, &rules).unwrap();
         let grid = Grid::new(&problem, &stack, &placement, 480, 0).unwrap();
         let spaces = (180, 210, 220);
-        let (m, nets) = model(&problem, &grid, &fp, spaces).unwrap();
-        let (values, _, _) = crate::hint::hint(&problem, &grid, &fp, spaces, &m, &nets).expect("an inverter routes");
+        let (m, nets) = model(&problem, &grid, &fp, spaces, 4).unwrap();
+        let hint = crate::hint::hint(&problem, &grid, &fp, spaces, 4, &m, &nets).expect("an inverter routes");
+        assert_eq!(hint.congested, 0);
+        let values = hint.values;
         assert_eq!(m.violations(&values), Vec::<String>::new());
     }
 
@@ -781,12 +908,12 @@ mod tests {
         let text = INVERTER.replace(" Y ", " A_N ").replace("Y:O", "A_N:O").replace("MN0 Y", "MN0 A_N").replace("MP0 Y", "MP0 A_N");
         let subckt = parse_cdl(&text, "inv.cdl").unwrap().remove(0);
         let problem = Problem::new(&subckt).unwrap();
-        let (_, stack, placement) = inverter(3);
+        let (_, stack, placement) = inverter(4);
         let (rules, _) = crate::stack::tests::kit();
         let fp = Footprints::new(&stack, &rules).unwrap();
         let grid = Grid::new(&problem, &stack, &placement, 480, 0).unwrap();
-        let (m, nets) = model(&problem, &grid, &fp, (180, 210, 220)).unwrap();
-        let (values, _, _) = crate::hint::hint(&problem, &grid, &fp, (180, 210, 220), &m, &nets).expect("an inverter routes");
+        let (m, nets) = model(&problem, &grid, &fp, (180, 210, 220), 4).unwrap();
+        let values = crate::hint::hint(&problem, &grid, &fp, (180, 210, 220), 4, &m, &nets).expect("an inverter routes").values;
         let routing = decode(&grid, &m, &nets, &values).unwrap();
         for (net, route) in &routing.nets {
             for &(x, r) in &route.m1_nodes {
@@ -794,6 +921,58 @@ mod tests {
             }
         }
         assert!(!routing.nets["A"].m1_nodes.is_empty() && !routing.nets["A_N"].m1_nodes.is_empty());
+    }
+
+    /// The inverter at four sites, its model with a bound on horizontal Metal2, and the router's legal hint.
+    fn inverter_model(bound: usize) -> (Model, BTreeMap<String, i64>, Grid) {
+        let (problem, stack, placement) = inverter(4);
+        let (rules, _) = crate::stack::tests::kit();
+        let fp = Footprints::new(&stack, &rules).unwrap();
+        let grid = Grid::new(&problem, &stack, &placement, 480, 0).unwrap();
+        let (m, nets) = model(&problem, &grid, &fp, (180, 210, 220), bound).unwrap();
+        let hint = crate::hint::hint(&problem, &grid, &fp, (180, 210, 220), bound, &m, &nets).unwrap();
+        assert_eq!(hint.congested, 0);
+        (m, hint.values, grid)
+    }
+
+    #[test]
+    fn access_run_keeps_other_metal2_out() {
+        let (m, values, grid) = inverter_model(4);
+        // an access point of Y and the direction of its run
+        let mut found = None;
+        for &x in &grid.tracks {
+            for r in 0..grid.rows.len() {
+                for a in 0..2 {
+                    for up in [false, true] {
+                        if values.get(&run_name(a, "Y", x, r, up)) == Some(&1) {
+                            found = Some((x, r, up));
+                        }
+                    }
+                }
+            }
+        }
+        let (x, r, up) = found.expect("Y has an access point");
+        let step = |k: usize| if up { r + k } else { r - k };
+        let broken = |rb: usize| {
+            let mut v = values.clone();
+            v.insert(occ_name(NodeLayer::Metal2, x, rb, "A"), 1);
+            m.violations(&v).into_iter().filter(|name| name.starts_with("M2_b_run")).count()
+        };
+        assert!(broken(r) > 0, "A's Metal2 on Y's access point");
+        assert!(broken(step(1)) > 0, "A's Metal2 inside Y's run");
+        assert!(step(3) < grid.rows.len());
+        assert_eq!(broken(step(3)), 0, "A's Metal2 three rows along, past the run and its spacing");
+    }
+
+    #[test]
+    fn horizontal_metal2_bounded() {
+        let (m, values, grid) = inverter_model(0);
+        assert!(!m.violations(&values).contains(&"m2_horizontal_bound".to_string()));
+        let edges = grid_edges(&grid);
+        let (e, edge) = edges.iter().enumerate().find(|(_, e)| horizontal_m2(e)).unwrap();
+        let mut v = values.clone();
+        v.insert(use_name("A", e, edge), 1);
+        assert!(m.violations(&v).contains(&"m2_horizontal_bound".to_string()));
     }
 
     #[test]

@@ -27,6 +27,8 @@ pub struct Solution {
 pub enum Outcome {
     Solved,
     Infeasible,
+    /// the limit ran out first; only `solve_within` returns it
+    Limit,
 }
 
 impl Runner {
@@ -38,6 +40,30 @@ impl Runner {
         kind: &str,
         limit: &str,
         hint: Option<&BTreeMap<String, i64>>,
+    ) -> Result<(Outcome, Option<Solution>)> {
+        self.run(model, file, kind, limit, hint, false)
+    }
+
+    /// As `solve`, but a limit that runs out is an outcome too.
+    pub fn solve_within(
+        &self,
+        model: &Model,
+        file: &Path,
+        kind: &str,
+        limit: &str,
+        hint: Option<&BTreeMap<String, i64>>,
+    ) -> Result<(Outcome, Option<Solution>)> {
+        self.run(model, file, kind, limit, hint, true)
+    }
+
+    fn run(
+        &self,
+        model: &Model,
+        file: &Path,
+        kind: &str,
+        limit: &str,
+        hint: Option<&BTreeMap<String, i64>>,
+        limit_is_outcome: bool,
     ) -> Result<(Outcome, Option<Solution>)> {
         std::fs::write(file, model.to_lp()).map_err(|e| Error::new(format!("{}: {}", file.display(), e)))?;
         let out = file.with_extension("json");
@@ -73,6 +99,10 @@ impl Runner {
             Some(2) => {
                 println!("  solve: {} is infeasible", file.display());
                 return Ok((Outcome::Infeasible, None));
+            }
+            Some(3) if limit_is_outcome => {
+                println!("  solve: {} reached its limit", file.display());
+                return Ok((Outcome::Limit, None));
             }
             code => {
                 return Err(Error::new(format!(

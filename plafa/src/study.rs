@@ -40,7 +40,7 @@ impl Case {
 
 /// Solve the placement model and run the exhaustive search on one subcircuit.
 pub fn run_case(problem: &Problem, stack: &Stack, runner: &Runner, work: &Path, source: &str) -> Result<Case> {
-    let model = place::model(problem, stack, &[]);
+    let model = place::model(problem, stack, &[], 0);
     let file = work.join(format!("{}.lp", problem.cell));
     let (outcome, solution) = runner.solve(&model, &file, "place", "place_study", None)?;
     let solution = match (outcome, solution) {

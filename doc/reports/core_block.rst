@@ -1,0 +1,124 @@
+.. ============================================================================
+.. core_block.rst  --  core block in its first form against its kit twin
+.. ============================================================================
+
+Core block, first form
+======================
+
+The core block in its first form is an 8-bit adder: XOR2_TG_X1 forms each
+bit's propagate and sum, sg13g2_and2_1 its generate and CGEN_X1 its carry.
+The lower four bits ripple, the upper four are computed for both carry-ins,
+and MUX2_TG_X1 selects the upper sum bits and the carry-out. It holds 20
+XOR2_TG_X1, 12 CGEN_X1, 5 MUX2_TG_X1, 8 sg13g2_and2_1 and one sg13g2_tielo and
+sg13g2_tiehi. Its twin is the same netlist with sg13g2_xor2_1, sg13g2_a21o_1
+and sg13g2_mux2_1 in place of the project's cells. Both netlists were
+simulated against a + b + ci over all 2^17 input vectors (``tests/block``).
+
+Both go through OpenROAD-flow-scripts on the ihp-sg13g2 platform from the
+same configuration (``block/flow.mk``): the netlist is taken unsynthesised,
+the die is 141 by 145 um with a 100.32 by 102.06 um core so that the
+platform's power grid runs unedited, the tracks come from
+``tech/make_tracks.tcl``, the project's cells are marked do-not-touch before
+floorplan, fill is plain fill and OR_SEED is 42. Timing uses a virtual clock
+of 2.5 ns with 0.5 ns of input and output delay on every port.
+
+The figures below come from ``make block`` on the sources of the commit that
+adds this report, with the cells built by ``make cells`` from the same
+sources. The CI run of that commit repeats it.
+
+1. Cells
+--------
+
+Every pin of the three cells now has two access points, each an undrawn Via1
+with a 0.6 um Metal2 run along its track, and a bound on horizontal Metal2.
+The table below gives each cell before (the commit before this work) and
+after, against the kit cell that the twin puts in its place.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Sites before
+     - Sites after
+     - Area after (um2)
+     - Kit cell (sites)
+     - Horizontal Metal2 used / bound
+     - Fewest access tracks before / after
+     - Routing effort before / after (units)
+   * - CGEN_X1
+     - 6
+     - 7
+     - 12.70
+     - sg13g2_a21o_1 (7)
+     - 0 / 0
+     - 0 / 2
+     - 4.63 / 5.94
+   * - MUX2_TG_X1
+     - 9
+     - 11
+     - 19.96
+     - sg13g2_mux2_1 (10)
+     - 4 / 4
+     - 0 / 2
+     - 115.1 / 51.5
+   * - XOR2_TG_X1
+     - 8
+     - 11
+     - 19.96
+     - sg13g2_xor2_1 (8)
+     - 5 / 8
+     - 0 / 2
+     - 393.8 / 107.4
+
+The access tracks before were counted by ``tools/access_tracks.py`` on the
+LEFs of that commit, whose pins without a track (CGEN_X1/CI, MUX2_TG_X1/A0,
+A1 and X, XOR2_TG_X1/A, B and X) were the ones that OpenROAD's pin-access
+step rejected. CGEN_X1 at 6 sites was proved unroutable over the whole grid
+in 34.3 units of work with no horizontal Metal2 (development run). MUX2_TG_X1
+and XOR2_TG_X1 found no routing at 8 to 10 sites within the repair and
+routing limits, so both carry a floor of 11 sites in their descriptions. The
+routing effort after is the sum of the repair windows that CP-SAT solved, and
+for XOR2_TG_X1 it includes two windows proved infeasible. The widths are a
+pending row of the sign-off (``todo:cell:tg_area``).
+
+2. Block against its twin
+-------------------------
+
+Both blocks routed with no detailed-routing violation and no DRT-0073. The
+table below compares them at the typical corner, as OpenSTA reports them
+after routing with the parasitics the flow extracts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Core block
+     - Kit twin
+   * - Standard-cell area (um2)
+     - 738.5
+     - 620.5
+   * - Routed wire length (um)
+     - 1571
+     - 1773
+   * - Worst path
+     - b[0] to s[5]
+     - b[0] to s[5]
+   * - Worst path arrival (ns)
+     - 1.4844
+     - 1.4956
+   * - Slack at 2.5 ns (ns)
+     - 0.5156
+     - 0.5044
+   * - Detailed-routing violations
+     - 0
+     - 0
+   * - Flow wall time (s)
+     - 117
+     - 105
+
+The project's cells make the block 19% larger than its twin, because the
+transmission-gate cells are wider than the kit cells they replace. The worst
+path is 11 ps faster and the wire 11% shorter. The worst path runs through
+the Liberty tables of the project's cells, which assume ideal input ramps;
+the transistor-level study of routed paths comes with the full form of the
+block (``todo:study:block_critical_path``).

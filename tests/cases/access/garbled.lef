@@ -1,0 +1,47 @@
+# ============================================================================
+# garbled.lef  --  a RECT with a word for a coordinate
+# ============================================================================
+
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+UNITS
+  DATABASE MICRONS 1000 ;
+END UNITS
+
+MACRO GARBLED
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN GARBLED 0 0 ;
+  SIZE 1.44 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT zero 1.8 1.14 2 ;
+    END
+  END A
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 1.44 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 1.44 0.22 ;
+    END
+  END VSS
+END GARBLED
+
+END LIBRARY

@@ -24,22 +24,38 @@ share a gate line, and neighbours share diffusion only where their facing
 terminals carry one net. The gap between two columns comes from one gap
 function of the rule values, poly-contact pad rows included. The objective is
 the width in sites, then net span, then a tie-break by device index, with the
-mirror image cut away. Routing is a feasibility model on a grid graph of Metal1
-rows, Metal2 tracks, contacts and Via1, one flow a terminal pair for every net,
-with spacing kept as exclusions between drawn footprints. Every pin reaches two
-Metal2 tracks, and no signal metal comes near the cell's side edges. Both
-models are written as LP files and solved by CP-SAT through `solver/solve.py`,
-which accepts only a proved optimum of a placement model and a satisfying
-assignment of a routing model, within a limit of deterministic work from
-`solver/limits.toml`. Before the routing model is solved, a
-negotiated-congestion router searches the same grid with a fixed list of seeds,
-and a routing it finds is handed to CP-SAT as a hint; the model's assignment is
-always the route. An unroutable placement is cut away with its flip twins and
-placement is solved again, up to a retry count set for each cell.
+mirror image cut away. A cell's description may set a least width in sites,
+where the narrowest placement found no routing. Routing is a feasibility model
+on a grid graph of Metal1 rows, Metal2 tracks, contacts and Via1, one flow a
+terminal pair for every net, with spacing kept as exclusions between drawn
+footprints. Every signal pin has access points on two Metal2 tracks. An
+access point is a Via1 of the pin's net that is not drawn: its Metal1 pad, its
+Metal2 pad and a 0.6 um Metal2 run along the track keep the exclusions of
+drawn metal against every other net, so that the block router can drop a via
+and leave it. Horizontal Metal2 is bounded by a count in the cell's
+description, because each horizontal segment takes every track it crosses.
+No signal metal comes near the cell's side edges. Both models are written as
+LP files and solved by CP-SAT through `solver/solve.py`, which accepts only a
+proved optimum of a placement model and a satisfying assignment of a routing
+model, within a limit of deterministic work from `solver/limits.toml`.
+Before the routing model is solved, a negotiated-congestion router searches
+the same grid with a fixed list of seeds. A legal routing it finds is handed
+to CP-SAT as a hint. Where it finds none, its least congested routing is
+repaired: the model is solved with the metal outside a few grid columns
+around each conflict held where the router put it, in three widening
+windows, and only then is the whole model solved. The model's assignment is
+always the route. An unroutable placement is cut away with its flip twins
+and placement is solved again, up to a retry count set for each cell.
 
 The solved cell is drawn in integer nanometres, checked by plafa's own rule
-checker before and after routing, and written as GDS (gds21) and LEF. Each
-cell is then judged by the sign-off command.
+checker before and after routing, and written as GDS (gds21) and LEF. Metal
+pads grow to the minimum areas along their track first and never into
+another net's access point. A LEF pin holds its net's Metal1 and Metal2, and
+only other nets' metal is an obstruction. `tools/access_tracks.py` counts
+each pin's access tracks from the LEF alone and fails a cell with a pin on
+fewer than two, and `tools/pin_access.py` runs OpenROAD's pin-access step on
+a small design holding each cell in every flip and fails on any DRT-0073.
+Each cell is then judged by the sign-off command.
 
 Each built cell is extracted by `signoff extract` and characterised on that
 netlist by `char/characterise.py` with ngspice, at every corner of
@@ -59,6 +75,16 @@ that users take. `char/verilog.py` writes each Verilog model, whose specify
 delays are read from the committed typical Liberty at an input slew of
 0.0966 ns and a load of 0.0234 pF.
 
+The core block in its first form (`block/`) is an 8-bit adder of 20
+XOR2_TG_X1, 12 CGEN_X1, 5 MUX2_TG_X1 and 8 sg13g2_and2_1, with its upper
+half computed for both carry-ins. It and its kit-cell twin, in which
+sg13g2_xor2_1, sg13g2_a21o_1 and sg13g2_mux2_1 stand in for the project's
+cells, are placed and routed by OpenROAD-flow-scripts on the ihp-sg13g2
+platform with the track file generated from the template. A pre-floorplan
+hook connects the supplies and marks the project's cells do-not-touch.
+`block/summary.py` reads both runs' reports and fails on a DRT-0073, a
+detailed-routing violation or a missing report.
+
 ## 2. Commands
 
 The two commands below are run from the repository's root. Both install what
@@ -70,7 +96,9 @@ they need: a Python virtual environment in `.venv` with the pinned packages of
 | `make`       | builds every cell and view: `build/gds/CELL.gds`, `build/lef/CELL.lef`, and under `build/views` the Liberty and Verilog |
 | `make check` | unit tests (cargo test, pytest), the placement study, then the whole sign-off of `signoff/core.toml` |
 
-`make views` extracts and characterises the built cells and writes their
+`make pin-access` runs OpenROAD's pin-access check on the built cells, and
+`make block` runs the core block and its twin through the flow into
+`build/block`, which signoff's routed check reads. `make views` extracts and characterises the built cells and writes their
 Liberty and Verilog, and `make publish` copies the rebuilt LEF, Liberty and
 Verilog into `views/`, which signoff's rebuilt check holds equal to the ones
 that CI builds. `make cell CELL=NAME` rebuilds one cell, and `make template` measures the row
