@@ -49,7 +49,8 @@ $(DESIGNS):
 
 # re-reads the reports of the last runs
 summary:
-	$(PYTHON) $(BLOCK_DIR)/summary.py --build $(BUILD) --json $(BUILD)/summary.json $(DESIGNS)
+	$(PYTHON) $(BLOCK_DIR)/summary.py --build $(BUILD) --json $(BUILD)/summary.json \
+	    --cell-lef-dir $(CELL_LEF_DIR) $(DESIGNS)
 
 clean:
 	rm -rf $(BUILD)

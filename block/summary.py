@@ -5,19 +5,34 @@
 
 import argparse
 import json
+import os
 import re
 import sys
+from decimal import Decimal
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parents[1]
 PLATFORM = "ihp-sg13g2"
 VARIANT = "base"
 PIN_ACCESS = "DRT-0073"
+KIT_LEF = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
+STDCELL_METRIC = "finish__design__instance__area__stdcell"
+AREA_TOLERANCE = 0.005
 
 AREA_METRICS = {
     "core_area_um2":    "finish__design__core__area",
     "die_area_um2":     "finish__design__die__area",
-    "stdcell_area_um2": "finish__design__instance__area__stdcell",
+    "stdcell_area_um2": STDCELL_METRIC,
 }
+
+# ORFS reports fill under its own class and leaves it out of the stdcell figure.
+PHYSICAL_ONLY = {"CORE SPACER"}
+
+DECLARATIONS = {"input", "output", "inout", "wire", "reg", "tri", "assign",
+                "supply0", "supply1"}
+INSTANCE = re.compile(r"([A-Za-z_]\w*)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\((.*)\)", re.S)
+CONNECTION = r"\s*\.\s*\w+\s*\([^()]*\)\s*"
+CONNECTIONS = re.compile(rf"{CONNECTION}(,{CONNECTION})*|\s*", re.S)
 
 
 class SummaryError(Exception):
@@ -145,16 +160,6 @@ def parse_time(text, path="time report"):
     }
 
 
-def cell_counts(text):
-    counts = {}
-    for found in re.finditer(r"^\s*(\w+)\s+[\\\w][^\s(]*\s*\(", text, re.M):
-        master = found.group(1)
-        if master in ("module", "input", "output", "wire", "inout"):
-            continue
-        counts[master] = counts.get(master, 0) + 1
-    return dict(sorted(counts.items()))
-
-
 def pin_access_messages(logs):
     """DRT-0073 messages grouped by cell and pin, with how often each appeared."""
     seen = {}
@@ -180,10 +185,179 @@ def error_messages(logs):
 
 
 # ----------------------------------------------------------------------------
+# LEF sizes
+# ----------------------------------------------------------------------------
+
+def parse_lef(text, path="LEF"):
+    """CLASS and SIZE of every MACRO, keyed by master name."""
+    macros = {}
+    macro = None
+    depth = 0
+    properties = False
+    for line_number, line in enumerate(text.splitlines(), 1):
+        for statement in line.split("#")[0].split(";"):
+            words = statement.split()
+            if not words:
+                continue
+            keyword = words[0]
+            where = f"{path}:{line_number}"
+
+            # property definitions use the word MACRO too
+            if properties:
+                properties = words != ["END", "PROPERTYDEFINITIONS"]
+            elif macro is None:
+                if keyword == "PROPERTYDEFINITIONS":
+                    properties = True
+                elif keyword == "MACRO":
+                    if len(words) != 2:
+                        raise SummaryError(f"{where}: cannot parse line: {line.strip()}")
+                    macro = words[1]
+                    macros[macro] = {"class": None, "size": None, "lef": str(path)}
+
+            # one macro
+            elif keyword in ("PIN", "OBS", "PORT", "DENSITY"):
+                depth += 1
+            elif keyword == "END":
+                if depth:
+                    depth -= 1
+                elif words[1:] == [macro]:
+                    macro = None
+                else:
+                    raise SummaryError(f"{where}: unexpected '{line.strip()}' in MACRO {macro}")
+            elif depth == 0 and keyword == "CLASS":
+                macros[macro]["class"] = " ".join(words[1:])
+            elif depth == 0 and keyword == "SIZE":
+                found = re.fullmatch(r"SIZE\s+(\d+(?:\.\d*)?)\s+BY\s+(\d+(?:\.\d*)?)",
+                                     statement.strip())
+                if not found:
+                    raise SummaryError(f"{where}: cannot parse line: {line.strip()}")
+                macros[macro]["size"] = (Decimal(found.group(1)), Decimal(found.group(2)))
+
+    if macro is not None:
+        raise SummaryError(f"{path}: MACRO {macro} has no END")
+    return macros
+
+
+def lef_files(cell_lef_dir, kit_lef):
+    cell_lefs = sorted(Path(cell_lef_dir).glob("*.lef"))
+    if not cell_lefs:
+        raise SummaryError(f"no cell LEF in {cell_lef_dir}")
+    return cell_lefs + [Path(kit_lef)]
+
+
+def default_kit_lef():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SummaryError("PDK_ROOT is not set, so the kit LEF must be given with --kit-lef")
+    return Path(pdk_root) / KIT_LEF
+
+
+def read_lefs(paths):
+    """Macros of several LEFs; a master given two different sizes is an error."""
+    macros = {}
+    for path in paths:
+        for name, macro in parse_lef(read(path), path).items():
+            known = macros.get(name)
+            if known and known["size"] != macro["size"]:
+                raise SummaryError(f"MACRO {name} has different sizes in "
+                                   f"{known['lef']} and {macro['lef']}")
+            macros.setdefault(name, macro)
+    return macros
+
+
+# ----------------------------------------------------------------------------
+# final netlist
+# ----------------------------------------------------------------------------
+
+def parse_netlist(text, path="netlist"):
+    """Master and name of every instance in a flat structural netlist."""
+    text = re.sub(r"/\*.*?\*/", lambda found: "\n" * found.group(0).count("\n"), text, flags=re.S)
+    text = re.sub(r"//[^\n]*", "", text)
+    text = re.sub(r"\bendmodule\b", "endmodule;", text)
+
+    instances = []
+    inside = False
+    modules = 0
+    line = 1
+    statements = text.split(";")
+    for index, statement in enumerate(statements):
+        at = line + statement[:len(statement) - len(statement.lstrip())].count("\n")
+        line += statement.count("\n")
+        body = statement.strip()
+        if not body:
+            continue
+        first = body.splitlines()[0]
+        keyword = body.split()[0]
+
+        if index == len(statements) - 1:
+            raise SummaryError(f"{path}:{at}: no ';' after '{first}'")
+        if keyword == "module":
+            modules += 1
+            if modules > 1:
+                raise SummaryError(f"{path}:{at}: more than one module, the netlist must be flat")
+            inside = True
+            continue
+        if not inside:
+            raise SummaryError(f"{path}:{at}: '{first}' outside a module")
+        if keyword == "endmodule":
+            inside = False
+            continue
+        if keyword in DECLARATIONS:
+            continue
+
+        found = INSTANCE.fullmatch(body)
+        if not found or not CONNECTIONS.fullmatch(found.group(3)):
+            raise SummaryError(f"{path}:{at}: cannot parse netlist line: {first}")
+        instances.append((found.group(1), found.group(2)))
+
+    if not modules:
+        raise SummaryError(f"{path}: no module")
+    if inside:
+        raise SummaryError(f"{path}: no endmodule")
+    return instances
+
+
+def cell_counts(instances):
+    counts = {}
+    for master, _ in instances:
+        counts[master] = counts.get(master, 0) + 1
+    return dict(sorted(counts.items()))
+
+
+def stdcell_area(instances, macros, path="netlist"):
+    """Summed LEF area of the netlist's instances, without fill."""
+    total = Decimal(0)
+    for master, name in instances:
+        macro = macros.get(master)
+        if macro is None:
+            raise SummaryError(f"{path}: master {master} of instance {name} is in none of the LEFs")
+        if macro["size"] is None:
+            raise SummaryError(f"{macro['lef']}: MACRO {master} has no SIZE")
+        if macro["class"] in PHYSICAL_ONLY:
+            continue
+        width, height = macro["size"]
+        total += width * height
+
+    if not total:
+        raise SummaryError(f"{path}: no standard cell to sum")
+    return float(total)
+
+
+def area_mismatch(metric, summed):
+    """Failure text when the two area figures are further apart than the tolerance."""
+    difference = abs(metric - summed) / summed
+    if difference <= AREA_TOLERANCE:
+        return None
+    return (f"stdcell area {metric} um2 ({STDCELL_METRIC}) differs from {summed} um2 "
+            f"summed from the netlist and LEF sizes by {difference:.2%} "
+            f"(limit {AREA_TOLERANCE:.1%})")
+
+
+# ----------------------------------------------------------------------------
 # one design
 # ----------------------------------------------------------------------------
 
-def summarise(build, design, platform=PLATFORM, variant=VARIANT):
+def summarise(build, design, macros, platform=PLATFORM, variant=VARIANT):
     run = Path(build) / design
     if not run.is_dir():
         raise SummaryError(f"design {design}: no run folder {run}")
@@ -218,7 +392,13 @@ def summarise(build, design, platform=PLATFORM, variant=VARIANT):
         entry.update(parse_route_log(read(route), route))
         paths = reports / "6_block_paths.rpt"
         entry["worst_path"] = worst_path(parse_paths(read(paths), paths))
-        entry["cells"] = cell_counts(read(results / "6_final.v"))
+        netlist = results / "6_final.v"
+        instances = parse_netlist(read(netlist), netlist)
+        entry["cells"] = cell_counts(instances)
+        entry["stdcell_area_hand_um2"] = round(stdcell_area(instances, macros, netlist), 4)
+        mismatch = area_mismatch(entry["stdcell_area_um2"], entry["stdcell_area_hand_um2"])
+        if mismatch:
+            entry["failures"].append(mismatch)
 
         if entry["violations"]:
             entry["failures"].append(f"{entry['violations']} detailed-routing violations")
@@ -240,6 +420,7 @@ COLUMNS = [
     ("core um2",  lambda name, e: e.get("core_area_um2")),
     ("die um2",   lambda name, e: e.get("die_area_um2")),
     ("cells um2", lambda name, e: e.get("stdcell_area_um2")),
+    ("hand um2",  lambda name, e: e.get("stdcell_area_hand_um2")),
     ("wire um",   lambda name, e: e.get("wire_length_um")),
     ("arrival",   lambda name, e: e.get("worst_path", {}).get("arrival_ns")),
     ("slack",     lambda name, e: e.get("worst_path", {}).get("slack_ns")),
@@ -279,10 +460,16 @@ def main(argv=None):
     parser.add_argument("--build", type=Path, required=True,
                         help="folder holding one run folder per design")
     parser.add_argument("--json", type=Path, help="summary file to write")
+    parser.add_argument("--cell-lef-dir", type=Path, default=ROOT / "views" / "lef",
+                        help="folder of the project's cell LEFs that the flow read")
+    parser.add_argument("--kit-lef", type=Path,
+                        help=f"kit cell LEF, by default $PDK_ROOT/{KIT_LEF}")
     args = parser.parse_args(argv)
 
     try:
-        designs = {design: summarise(args.build, design) for design in args.designs}
+        lefs = lef_files(args.cell_lef_dir, args.kit_lef or default_kit_lef())
+        macros = read_lefs(lefs)
+        designs = {design: summarise(args.build, design, macros) for design in args.designs}
     except SummaryError as error:
         print(f"summary: {error}", file=sys.stderr)
         return 2
@@ -290,7 +477,8 @@ def main(argv=None):
     passed = not any(entry["failures"] for entry in designs.values())
     if args.json:
         args.json.parent.mkdir(parents=True, exist_ok=True)
-        args.json.write_text(json.dumps({"passed": passed, "designs": designs}, indent=2) + "\n")
+        result = {"passed": passed, "lefs": [str(path) for path in lefs], "designs": designs}
+        args.json.write_text(json.dumps(result, indent=2) + "\n")
     print(table(designs))
     return 0 if passed else 1
 

@@ -116,6 +116,11 @@ after routing with the parasitics the flow extracts.
      - 117
      - 105
 
+The standard-cell areas were worked a second time as the sum of the LEF
+sizes over each routed netlist (fill cells left out): 738.46 and 620.52 um2,
+within 0.001% of the flow's figures. ``block/summary.py`` makes that check in
+every run and fails past 0.5%.
+
 The project's cells make the block 19% larger than its twin, because the
 transmission-gate cells are wider than the kit cells they replace. The worst
 path is 11 ps faster and the wire 11% shorter. The worst path runs through

@@ -3,6 +3,8 @@
 # ============================================================================
 
 import json
+import os
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -19,6 +21,14 @@ from summary import SummaryError  # noqa: E402
 
 TWIN = "core_first_twin"
 FIRST = "core_first"
+
+CELL_LEFS = CASES / "lef"
+KIT_LEF = CASES / "kit_cells.lef"
+LEF_ARGS = ["--cell-lef-dir", str(CELL_LEFS), "--kit-lef", str(KIT_LEF)]
+MACROS = summary.read_lefs(summary.lef_files(CELL_LEFS, KIT_LEF))
+TWIN_AREA = 620.5248
+SMALL_AREA = 41.7312
+PDK_LEF = Path(os.environ["PDK_ROOT"]) / summary.KIT_LEF if os.environ.get("PDK_ROOT") else None
 
 
 # ----------------------------------------------------------------------------
@@ -45,6 +55,17 @@ def routed_run(build, design=TWIN):
     return run
 
 
+def set_netlist(run, case, design=TWIN):
+    shutil.copy(CASES / case, run / "results/ihp-sg13g2" / design / "base/6_final.v")
+
+
+def set_stdcell_metric(run, value, design=TWIN):
+    metrics = run / "logs/ihp-sg13g2" / design / "base/6_report.json"
+    data = json.loads(metrics.read_text())
+    data[summary.STDCELL_METRIC] = value
+    metrics.write_text(json.dumps(data))
+
+
 def stopped_run(build, design=FIRST):
     run, logs, _, _ = stage_dirs(build, design)
     logs.mkdir(parents=True)
@@ -62,13 +83,14 @@ def stopped_run(build, design=FIRST):
 def test_routed_twin(tmp_path, capsys):
     routed_run(tmp_path)
     out = tmp_path / "summary.json"
-    assert summary.main(["--build", str(tmp_path), "--json", str(out), TWIN]) == 0
+    assert summary.main(["--build", str(tmp_path), "--json", str(out), *LEF_ARGS, TWIN]) == 0
 
     entry = json.loads(out.read_text())["designs"][TWIN]
     assert entry["status"] == "routed"
     assert entry["core_area_um2"] == pytest.approx(10238.7, abs=0.1)
     assert entry["die_area_um2"] == pytest.approx(20445.0)
     assert entry["stdcell_area_um2"] == pytest.approx(620.525)
+    assert entry["stdcell_area_hand_um2"] == pytest.approx(TWIN_AREA)
     assert entry["wire_length_um"] == 1773
     assert entry["violations"] == 0
     assert entry["pin_access"] == []
@@ -77,7 +99,8 @@ def test_routed_twin(tmp_path, capsys):
     assert entry["cells"] == {"sg13g2_a21o_1": 12, "sg13g2_and2_1": 8, "sg13g2_mux2_1": 5,
                               "sg13g2_tiehi": 1, "sg13g2_tielo": 1, "sg13g2_xor2_1": 20}
     assert entry["run"]["wall_s"] == pytest.approx(62.76)
-    assert TWIN in capsys.readouterr().out
+    assert entry["failures"] == []
+    assert re.search(r"^core_first_twin .* 620\.525 +620\.5248 ", capsys.readouterr().out, re.M)
 
 
 def test_time_report():
@@ -104,14 +127,14 @@ def test_missing_file_fails(tmp_path, capsys, relative):
     run = routed_run(tmp_path)
     (run / relative).unlink()
     out = tmp_path / "summary.json"
-    assert summary.main(["--build", str(tmp_path), "--json", str(out), TWIN]) == 2
+    assert summary.main(["--build", str(tmp_path), "--json", str(out), *LEF_ARGS, TWIN]) == 2
     assert "missing file" in capsys.readouterr().err
     assert not out.exists()
 
 
 def test_missing_design_fails(tmp_path, capsys):
     routed_run(tmp_path)
-    assert summary.main(["--build", str(tmp_path), TWIN, FIRST]) == 2
+    assert summary.main(["--build", str(tmp_path), *LEF_ARGS, TWIN, FIRST]) == 2
     assert "no run folder" in capsys.readouterr().err
 
 
@@ -122,7 +145,7 @@ def test_missing_metric_fails(tmp_path):
     del data["finish__design__core__area"]
     metrics.write_text(json.dumps(data))
     with pytest.raises(SummaryError, match="finish__design__core__area"):
-        summary.summarise(tmp_path, TWIN)
+        summary.summarise(tmp_path, TWIN, MACROS)
 
 
 def test_unfinished_routing_fails():
@@ -158,7 +181,7 @@ def test_garbled_time_fails():
 def test_garbled_run_fails(tmp_path, capsys):
     run = routed_run(tmp_path)
     shutil.copy(CASES / "route_garbled.log", run / "logs/ihp-sg13g2/core_first_twin/base/5_2_route.log")
-    assert summary.main(["--build", str(tmp_path), TWIN]) == 2
+    assert summary.main(["--build", str(tmp_path), *LEF_ARGS, TWIN]) == 2
     assert "Number of violations = two" in capsys.readouterr().err
 
 
@@ -170,7 +193,7 @@ def test_pin_access_reported(tmp_path, capsys):
     stopped_run(tmp_path)
     routed_run(tmp_path)
     out = tmp_path / "summary.json"
-    assert summary.main(["--build", str(tmp_path), "--json", str(out), FIRST, TWIN]) == 1
+    assert summary.main(["--build", str(tmp_path), "--json", str(out), *LEF_ARGS, FIRST, TWIN]) == 1
 
     result = json.loads(out.read_text())
     assert result["passed"] is False
@@ -191,7 +214,7 @@ def test_pin_access_in_routed_run_fails(tmp_path):
     run = routed_run(tmp_path)
     log = run / "logs/ihp-sg13g2/core_first_twin/base/5_1_grt.log"
     log.write_text("[WARNING DRT-0073] No access point for sel_4/A1 (MUX2_TG_X1).\n")
-    entry = summary.summarise(tmp_path, TWIN)
+    entry = summary.summarise(tmp_path, TWIN, MACROS)
     assert entry["pin_access"] == [{"pin": "MUX2_TG_X1/A1", "count": 1}]
     assert any("DRT-0073" in failure for failure in entry["failures"])
 
@@ -204,7 +227,7 @@ def test_violations_fail(tmp_path, capsys):
     cut = text.rindex(final)
     route.write_text(text[:cut] + "Number of violations = 4." + text[cut + len(final):])
 
-    assert summary.main(["--build", str(tmp_path), TWIN]) == 1
+    assert summary.main(["--build", str(tmp_path), *LEF_ARGS, TWIN]) == 1
     assert "FAIL 4 detailed-routing violations" in capsys.readouterr().out
 
 
@@ -227,3 +250,96 @@ def test_worst_path_picked(case):
     assert worst["slack_ns"] == -0.15
     assert worst["arrival_ns"] == 2.15
     assert worst["met"] is False
+
+
+# ----------------------------------------------------------------------------
+# standard-cell area against the LEF sizes
+# ----------------------------------------------------------------------------
+
+def test_lef_macros():
+    macros = summary.parse_lef(KIT_LEF.read_text(), KIT_LEF)
+    assert "CatenaDesignType" not in macros
+    assert len(macros) == 7
+    assert macros["sg13g2_and2_1"]["size"] == (summary.Decimal("2.4"), summary.Decimal("3.78"))
+    assert macros["sg13g2_fill_1"]["class"] == "CORE SPACER"
+    assert set(MACROS) == set(macros) | {"CGEN_X1", "MUX2_TG_X1", "XOR2_TG_X1"}
+
+
+def test_fill_left_out(tmp_path):
+    run = routed_run(tmp_path)
+    set_netlist(run, "final_small.v")
+    set_stdcell_metric(run, SMALL_AREA)
+    out = tmp_path / "summary.json"
+    assert summary.main(["--build", str(tmp_path), "--json", str(out), *LEF_ARGS, TWIN]) == 0
+
+    entry = json.loads(out.read_text())["designs"][TWIN]
+    assert entry["stdcell_area_hand_um2"] == pytest.approx(SMALL_AREA)
+    assert entry["cells"]["sg13g2_fill_1"] == 1
+
+
+def test_area_twice_fails(tmp_path, capsys):
+    run = routed_run(tmp_path)
+    set_stdcell_metric(run, 2 * TWIN_AREA)
+    out = tmp_path / "summary.json"
+    assert summary.main(["--build", str(tmp_path), "--json", str(out), *LEF_ARGS, TWIN]) == 1
+
+    result = json.loads(out.read_text())
+    assert result["passed"] is False
+    assert result["designs"][TWIN]["stdcell_area_hand_um2"] == pytest.approx(TWIN_AREA)
+    printed = capsys.readouterr().out
+    assert "FAIL stdcell area 1241.0496 um2" in printed
+    assert "from 620.5248 um2" in printed
+
+
+@pytest.mark.parametrize("scale, passed", [
+    (1.0049, True),
+    (0.9951, True),
+    (1.0051, False),
+    (0.9949, False),
+])
+def test_area_tolerance(tmp_path, scale, passed):
+    run = routed_run(tmp_path)
+    set_stdcell_metric(run, round(TWIN_AREA * scale, 4))
+    entry = summary.summarise(tmp_path, TWIN, MACROS)
+    mismatches = [failure for failure in entry["failures"] if "stdcell area" in failure]
+    assert (mismatches == []) == passed
+
+
+def test_missing_master_fails(tmp_path, capsys):
+    run = routed_run(tmp_path)
+    set_netlist(run, "final_unknown.v")
+    out = tmp_path / "summary.json"
+    assert summary.main(["--build", str(tmp_path), "--json", str(out), *LEF_ARGS, TWIN]) == 2
+    assert "master XNOR2_TG_X1 of instance sum_0 is in none of the LEFs" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_master_without_size_fails():
+    macros = summary.parse_lef((CASES / "lef_no_size.lef").read_text(), "lef_no_size.lef")
+    with pytest.raises(SummaryError, match="lef_no_size.lef: MACRO sg13g2_xor2_1 has no SIZE"):
+        summary.stdcell_area([("sg13g2_xor2_1", "prop_0")], macros)
+
+
+def test_garbled_netlist_fails(tmp_path, capsys):
+    run = routed_run(tmp_path)
+    set_netlist(run, "final_garbled.v")
+    assert summary.main(["--build", str(tmp_path), *LEF_ARGS, TWIN]) == 2
+    error = capsys.readouterr().err
+    assert "6_final.v:16: cannot parse netlist line: sg13g2_xor2_1 prop_0" in error
+
+
+def test_empty_cell_lef_dir_fails(tmp_path, capsys):
+    routed_run(tmp_path)
+    empty = tmp_path / "lef"
+    empty.mkdir()
+    args = ["--build", str(tmp_path), "--cell-lef-dir", str(empty), "--kit-lef", str(KIT_LEF), TWIN]
+    assert summary.main(args) == 2
+    assert "no cell LEF" in capsys.readouterr().err
+
+
+@pytest.mark.skipif(not (PDK_LEF and PDK_LEF.exists()), reason="kit not installed")
+def test_kit_lef_area():
+    macros = summary.read_lefs(summary.lef_files(CELL_LEFS, PDK_LEF))
+    netlist = FIXTURES / "final_twin.v"
+    instances = summary.parse_netlist(netlist.read_text(), netlist)
+    assert summary.stdcell_area(instances, macros) == pytest.approx(TWIN_AREA)

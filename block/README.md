@@ -75,8 +75,13 @@ The summary exits with the status given in the table below.
 | Status | Meaning                                                         |
 |--------|-----------------------------------------------------------------|
 | 0      | every design routed with no violation, no DRT-0073 and positive slack |
-| 1      | a flow stopped, routing left violations, DRT-0073 appeared or slack is negative |
-| 2      | a run folder, report, metric or needed line is missing or unreadable |
+| 1      | a flow stopped, routing left violations, DRT-0073 appeared, slack is negative, or the standard-cell area differs by more than 0.5% from the sum of LEF sizes over the final netlist |
+| 2      | a run folder, report, metric, needed line, LEF or master size is missing or unreadable |
+
+The standard-cell area is worked a second time from the routed netlist and
+the LEF SIZE of each master (fill cells, class CORE SPACER, are left out, as
+the flow leaves them out). Both blocks agree with the flow's figure to within
+0.001%.
 
 ## 4. Transistor-level paths
 
