@@ -18,6 +18,7 @@ PIN_ACCESS = "DRT-0073"
 KIT_LEF = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
 STDCELL_METRIC = "finish__design__instance__area__stdcell"
 AREA_TOLERANCE = 0.005
+WIRE_TOLERANCE = 0.02
 
 AREA_METRICS = {
     "core_area_um2":    "finish__design__core__area",
@@ -33,6 +34,14 @@ DECLARATIONS = {"input", "output", "inout", "wire", "reg", "tri", "assign",
 INSTANCE = re.compile(r"([A-Za-z_]\w*)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\((.*)\)", re.S)
 CONNECTION = r"\s*\.\s*\w+\s*\([^()]*\)\s*"
 CONNECTIONS = re.compile(rf"{CONNECTION}(,{CONNECTION})*|\s*", re.S)
+
+INTEGER = re.compile(r"-?\d+")
+NAME = re.compile(r"[A-Za-z_][^\s()*;]*")
+ORIENTS = {"N", "S", "E", "W", "FN", "FS", "FE", "FW"}
+ROUTING = {"ROUTED", "FIXED", "COVER", "NOSHIELD"}
+NET_OPTIONS = {"SHIELDNET", "VPIN", "SUBNET", "XTALK", "NONDEFAULTRULE", "SOURCE",
+               "FIXEDBUMP", "FREQUENCY", "ORIGINAL", "USE", "PATTERN", "ESTCAP",
+               "WEIGHT", "PROPERTY"}
 
 
 class SummaryError(Exception):
@@ -354,6 +363,178 @@ def area_mismatch(metric, summed):
 
 
 # ----------------------------------------------------------------------------
+# routed DEF
+# ----------------------------------------------------------------------------
+
+class DefWords:
+    """Words of some DEF lines, each kept with its line number for messages."""
+
+    def __init__(self, lines, first, last, path):
+        self.lines = lines
+        self.path = path
+        self.words = [(word, number + 1) for number in range(first, last)
+                      for word in lines[number].split("#")[0].split()]
+        self.index = 0
+
+    def peek(self):
+        return self.words[self.index][0] if self.index < len(self.words) else None
+
+    def line(self):
+        return self.words[min(self.index, len(self.words) - 1)][1]
+
+    def take(self):
+        if self.index == len(self.words):
+            raise SummaryError(f"{self.path}: NETS section ends inside a net")
+        self.index += 1
+        return self.words[self.index - 1][0]
+
+    def fail(self, at):
+        raise SummaryError(f"{self.path}:{at}: cannot parse routing: "
+                           f"{self.lines[at - 1].strip()}")
+
+    def group(self):
+        """Words between '(' and ')'; a bracket or ';' inside means a garbled line."""
+        at = self.line()
+        self.take()
+        values = []
+        while self.peek() not in (")", "(", ";", None):
+            values.append(self.take())
+        if self.peek() != ")":
+            self.fail(at)
+        self.take()
+        return values, at
+
+
+def def_units(lines, path):
+    for line in lines:
+        if re.match(r"\s*UNITS\b", line):
+            found = re.fullmatch(r"\s*UNITS\s+DISTANCE\s+MICRONS\s+(\d+)\s*;\s*", line)
+            if not found or not int(found.group(1)):
+                raise SummaryError(f"{path}: cannot parse line: {line.strip()}")
+            return int(found.group(1))
+    raise SummaryError(f"{path}: no UNITS DISTANCE MICRONS")
+
+
+def nets_section(lines, path):
+    """Line indices of the NETS header and of its END NETS."""
+    start = next((number for number, line in enumerate(lines)
+                  if re.fullmatch(r"\s*NETS\s+\d+\s*;\s*", line)), None)
+    if start is None:
+        raise SummaryError(f"{path}: no NETS section")
+    for number in range(start + 1, len(lines)):
+        if re.fullmatch(r"\s*END\s+NETS\s*", lines[number]):
+            return start, number
+    raise SummaryError(f"{path}: NETS section has no END NETS")
+
+
+def point(values, position, at, words):
+    """( x y [ext] ) as a position; '*' repeats a coordinate of the last point."""
+    if len(values) not in (2, 3) or not all(INTEGER.fullmatch(value) for value in values[2:]):
+        words.fail(at)
+    coordinates = []
+    for axis, value in enumerate(values[:2]):
+        if value == "*" and position:
+            coordinates.append(position[axis])
+        elif INTEGER.fullmatch(value):
+            coordinates.append(int(value))
+        else:
+            words.fail(at)
+    return tuple(coordinates)
+
+
+def routing_length(words):
+    """DBU length of one + ROUTED statement with its NEW paths."""
+    total = 0
+    while True:
+        start = words.line()
+        if not NAME.fullmatch(words.take()):
+            words.fail(start)
+        while words.peek() in ("TAPER", "TAPERRULE", "STYLE"):
+            if words.take() != "TAPER":
+                words.take()
+
+        # points, vias and patches of one path
+        position = None
+        while words.peek() not in ("NEW", "+", ";", None):
+            word = words.peek()
+            at = words.line()
+            if word == "(":
+                values, at = words.group()
+                following = point(values, position, at, words)
+                if position:
+                    total += abs(following[0] - position[0]) + abs(following[1] - position[1])
+                position = following
+            elif word == "MASK":
+                words.take()
+                if not INTEGER.fullmatch(words.take()):
+                    words.fail(at)
+            elif word in ("RECT", "VIRTUAL"):
+                words.take()
+                if not position or words.peek() != "(":
+                    words.fail(at)
+                values, at = words.group()
+                if word == "VIRTUAL":
+                    if len(values) != 2:
+                        words.fail(at)
+                    position = point(values, position, at, words)
+                elif len(values) != 4 or not all(INTEGER.fullmatch(value) for value in values):
+                    words.fail(at)
+            elif NAME.fullmatch(word) and position:
+                words.take()
+                if words.peek() in ORIENTS:
+                    words.take()
+            else:
+                words.fail(at)
+        if position is None:
+            words.fail(start)
+        if words.peek() != "NEW":
+            return total
+        words.take()
+
+
+# The router's own total (DRT, FlexDR::end) adds the Manhattan distance between
+# the two centre-line end points of every path segment and divides by the DBU
+# per micron in integers, so its figure is rounded down. Vias, RECT patches and
+# end extensions are not counted by it, so they are left out here as well.
+def routed_wire_length(text, path="DEF"):
+    """Centre-line length in um of the routed wires of the NETS section."""
+    lines = text.splitlines()
+    units = def_units(lines, path)
+    start, end = nets_section(lines, path)
+    words = DefWords(lines, start + 1, end, path)
+
+    total = 0
+    while words.peek() is not None:
+        word = words.peek()
+        if word == "(":
+            words.group()
+        elif word == "+":
+            words.take()
+            option = words.peek()
+            if option in ROUTING:
+                words.take()
+                total += routing_length(words)
+            elif option not in NET_OPTIONS:
+                words.fail(words.line())
+        else:
+            words.take()
+
+    if not total:
+        raise SummaryError(f"{path}: no routed wire in the NETS section")
+    return round(total / units, 4)
+
+
+def wire_mismatch(flow, summed):
+    """Failure text when the two wire lengths are further apart than the tolerance."""
+    difference = abs(flow - summed) / summed
+    if difference <= WIRE_TOLERANCE:
+        return None
+    return (f"wire length {flow} um (detailed route log) differs from {summed} um "
+            f"summed from the routed DEF by {difference:.2%} "
+            f"(limit {WIRE_TOLERANCE:.0%})")
+
+
+# ----------------------------------------------------------------------------
 # one design
 # ----------------------------------------------------------------------------
 
@@ -396,9 +577,12 @@ def summarise(build, design, macros, platform=PLATFORM, variant=VARIANT):
         instances = parse_netlist(read(netlist), netlist)
         entry["cells"] = cell_counts(instances)
         entry["stdcell_area_hand_um2"] = round(stdcell_area(instances, macros, netlist), 4)
-        mismatch = area_mismatch(entry["stdcell_area_um2"], entry["stdcell_area_hand_um2"])
-        if mismatch:
-            entry["failures"].append(mismatch)
+        routed = results / "6_final.def"
+        entry["wire_length_hand_um"] = routed_wire_length(read(routed), routed)
+        for mismatch in (area_mismatch(entry["stdcell_area_um2"], entry["stdcell_area_hand_um2"]),
+                         wire_mismatch(entry["wire_length_um"], entry["wire_length_hand_um"])):
+            if mismatch:
+                entry["failures"].append(mismatch)
 
         if entry["violations"]:
             entry["failures"].append(f"{entry['violations']} detailed-routing violations")
@@ -422,6 +606,7 @@ COLUMNS = [
     ("cells um2", lambda name, e: e.get("stdcell_area_um2")),
     ("hand um2",  lambda name, e: e.get("stdcell_area_hand_um2")),
     ("wire um",   lambda name, e: e.get("wire_length_um")),
+    ("hand um",   lambda name, e: e.get("wire_length_hand_um")),
     ("arrival",   lambda name, e: e.get("worst_path", {}).get("arrival_ns")),
     ("slack",     lambda name, e: e.get("worst_path", {}).get("slack_ns")),
     ("drt viol",  lambda name, e: e.get("violations")),

@@ -52,7 +52,7 @@ after, against the kit cell that the twin puts in its place.
      - sg13g2_a21o_1 (7)
      - 0 / 0
      - 0 / 2
-     - 4.63 / 5.94
+     - 4.63 / 50.1
    * - MUX2_TG_X1
      - 9
      - 11
@@ -73,13 +73,24 @@ after, against the kit cell that the twin puts in its place.
 The access tracks before were counted by ``tools/access_tracks.py`` on the
 LEFs of that commit, whose pins without a track (CGEN_X1/CI, MUX2_TG_X1/A0,
 A1 and X, XOR2_TG_X1/A, B and X) were the ones that OpenROAD's pin-access
-step rejected. CGEN_X1 at 6 sites was proved unroutable over the whole grid
-in 34.3 units of work with no horizontal Metal2 (development run). MUX2_TG_X1
-and XOR2_TG_X1 found no routing at 8 to 10 sites within the repair and
-routing limits, so both carry a floor of 11 sites in their descriptions. The
-routing effort after is the sum of the repair windows that CP-SAT solved, and
-for XOR2_TG_X1 it includes two windows proved infeasible. The widths are a
-pending row of the sign-off (``todo:cell:tg_area``).
+step rejected. CGEN_X1 at 6 sites is proved unroutable over the whole grid in
+every build (34.3 units of work, with no horizontal Metal2), and the same
+arrangement routes one site wider, so its 7 sites are proved. MUX2_TG_X1 and
+XOR2_TG_X1 found no routing at 8 to 10 sites within the repair and routing
+limits in development runs, so both carry a floor of 11 sites in their
+descriptions, which the build log marks as not proved. The routing effort
+after is the sum over every window and whole model that CP-SAT solved for the
+cell: for CGEN_X1 the two 6-site proofs (9.8 and 34.3 units) and the 7-site
+routing (5.9), and for XOR2_TG_X1 two windows proved infeasible and the one
+that routed. The widths are a pending row of the sign-off
+(``todo:cell:tg_area``).
+
+Each bound is the lowest that routed in the development runs. CGEN_X1 routes
+with no horizontal Metal2 at all. MUX2_TG_X1 routed with a bound of 4 and
+found no routing in its first repair window within the limit with a bound of
+3. XOR2_TG_X1 uses 5 of its bound of 8, but with the bound set to 5 or 4 the
+first repair window reached its 180-unit limit without a routing, and those
+runs were stopped there.
 
 2. Block against its twin
 -------------------------
@@ -118,8 +129,11 @@ after routing with the parasitics the flow extracts.
 
 The standard-cell areas were worked a second time as the sum of the LEF
 sizes over each routed netlist (fill cells left out): 738.46 and 620.52 um2,
-within 0.001% of the flow's figures. ``block/summary.py`` makes that check in
-every run and fails past 0.5%.
+within 0.001% of the flow's figures. The wire length was worked again as the
+sum of the centre lines of the routed segments in each DEF, as the detailed
+router counts it: 1571.8 and 1774.0 um, within 0.06%. ``block/summary.py``
+makes both checks in every run and fails past 0.5% for area and 2% for wire
+length.
 
 The project's cells make the block 19% larger than its twin, because the
 transmission-gate cells are wider than the kit cells they replace. The worst

@@ -158,6 +158,9 @@ fn build_structural(
         report.place_effort.push((solution.effort, solution.limit));
         let placement = place::decode(&problem, &stack, &model, &solution.values)?;
         print_placement(&problem, &placement);
+        if let Some(floor) = description.min_sites.filter(|&f| f >= placement.sites) {
+            println!("{}: width floor of {} sites from the description; no narrower placement was proved unroutable", cell, floor);
+        }
         place::diffusion_check(&problem, &placement)?;
 
         // the devices alone go through the rule checker before any routing
@@ -195,6 +198,7 @@ fn build_structural(
             let path = models.join(format!("route_{}.congested.txt", attempt));
             std::fs::write(&path, text).map_err(|e| Error::new(format!("{}: {}", path.display(), e)))?;
         }
+        let spent_before = *inputs.runner.spent.lock().unwrap();
         let repaired = match &hint {
             Some(h) if h.congested > 0 => repair(cell, &rmodel, &h.values, inputs, &models, attempt)?,
             _ => None,
@@ -210,6 +214,7 @@ fn build_structural(
             continue;
         };
         report.route_effort.push((rsolution.effort, rsolution.limit));
+        println!("{}: routing effort of this placement {:.4} over every window and model solved", cell, *inputs.runner.spent.lock().unwrap() - spent_before);
         let routing = route::decode(&grid, &rmodel, &nets, &rsolution.values)?;
         let used: usize = routing.nets.values().map(|r| r.m2_edges.iter().filter(|(a, b)| a.0 != b.0).count()).sum();
         println!("{}: horizontal Metal2 {} of {} track pitches", cell, used, m2_bound);
@@ -275,11 +280,12 @@ fn repair(
     }
     hot.sort();
     hot.dedup();
+    let mut previous = None;
     for (stage, margin) in REPAIR_MARGINS.iter().enumerate() {
         let free = |x: usize| hot.iter().any(|&h| x + margin >= h && x <= h + margin);
         let shown: Vec<String> = hot.iter().map(|h| h.to_string()).collect();
         let mut model = rmodel.clone();
-        let mut held = 0;
+        let mut held = 0usize;
         for v in 0..rmodel.num_vars() {
             let name = rmodel.name(v);
             let xs = columns(name);
@@ -289,6 +295,11 @@ fn repair(
                 held += 1;
             }
         }
+        // a window that holds nothing is the whole model, and one that holds what the last held is that model again
+        if held == 0 || previous == Some(held) {
+            break;
+        }
+        previous = Some(held);
         println!("{}: repair {}: grid columns within {} of {} free, {} metal variables elsewhere held at the hint", cell, stage + 1, margin, shown.join(" "), held);
         let file = models.join(format!("repair_{}_{}.lp", attempt, stage + 1));
         let (outcome, solution) = inputs.runner.solve_within(&model, &file, "route", &format!("repair_{}", cell), Some(hint))?;

@@ -398,7 +398,11 @@ fn grow_small_metal(c: &mut Canvas, reserved: &[Shape], layer: Layer, min_area: 
                 }
             }
             let clear = |g: &Rect| {
-                g.x0 >= space / 2 && g.x1 <= width - space / 2 && g.y0 >= 0 && g.y1 <= height && !near_other(c, reserved, layer, &net, g, space)
+                g.x0 >= space / 2
+                    && g.x1 <= width - space / 2
+                    && g.y0 >= space / 2
+                    && g.y1 <= height - space / 2
+                    && !near_other(c, reserved, layer, &net, g, space)
             };
             let mut grown = None;
             for g in candidates {

@@ -70,7 +70,7 @@ fn run(args: &[String]) -> Result<(), String> {
             work: out.join("study"),
             report: PathBuf::from(cell),
             pending,
-            runner: Runner { python, script, limits },
+            runner: Runner { python, script, limits, spent: Default::default() },
             jobs,
         };
         let start = std::time::Instant::now();
@@ -85,7 +85,7 @@ fn run(args: &[String]) -> Result<(), String> {
         rules: rules_path(&PathBuf::from(pdk), &kit).map_err(|e| e.to_string())?,
         template: template.clone(),
         out: out.clone(),
-        runner: Runner { python, script, limits },
+        runner: Runner { python, script, limits, spent: Default::default() },
     };
     let start = std::time::Instant::now();
     let (layout, report) = build(&cell, &inputs).map_err(|e| e.to_string())?;

@@ -164,6 +164,8 @@ impl Placement {
 #[derive(Debug, Clone)]
 pub struct Cut {
     pub slots: Vec<(usize, usize, bool)>,
+    /// the width it was proved unroutable at; the same arrangement stays open wider
+    pub sites: i64,
 }
 
 fn yname(d: &Device, k: usize, flip: bool) -> String {
@@ -460,9 +462,11 @@ pub fn model(problem: &Problem, stack: &Stack, cuts: &[Cut], min_sites: i64) -> 
         m.minimise(pad[k], 1);
     }
 
-    // routing retries: exclude each failed placement and its flip twins
+    // routing retries: exclude each failed placement and its flip twins at its width and below;
+    // a wider copy of the same arrangement has other tracks and is tried again
     for (i, cut) in cuts.iter().enumerate() {
-        let mut t = Vec::new();
+        let n = cut.slots.len() as i64;
+        let mut t = vec![(-n, sites)];
         for &(d, k, f) in &cut.slots {
             let dev = &devices[d];
             if dev.drain == dev.source {
@@ -472,7 +476,7 @@ pub fn model(problem: &Problem, stack: &Stack, cuts: &[Cut], min_sites: i64) -> 
                 t.push((1, y[d][k][f as usize]));
             }
         }
-        m.row(&format!("retry_cut_{}", i + 1), &t, Sense::Le, cut.slots.len() as i64 - 1);
+        m.row(&format!("retry_cut_{}", i + 1), &t, Sense::Le, n - 1 - n * cut.sites);
     }
     m
 }
@@ -541,7 +545,7 @@ pub fn cut_of(placement: &Placement) -> Cut {
         }
     }
     slots.sort();
-    Cut { slots }
+    Cut { slots, sites: placement.sites }
 }
 
 /// Every merged diffusion must join terminals of one net only.
@@ -572,4 +576,38 @@ pub fn diffusion_check(problem: &Problem, placement: &Placement) -> Result<()> {
         }
     }
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::netlist::parse_cdl;
+    use std::collections::BTreeMap;
+
+    #[test]
+    fn retry_cut_holds_at_its_width_only() {
+        let cdl = ".SUBCKT INV A Y VDD VSS\n*.PININFO A:I Y:O VDD:B VSS:B\n\
+            MN0 Y A VSS VSS sg13_lv_nmos w=420n l=130n\nMP0 Y A VDD VDD sg13_lv_pmos w=840n l=130n\n.ENDS\n";
+        let problem = Problem::new(&parse_cdl(cdl, "inv.cdl").unwrap().remove(0)).unwrap();
+        let stack = crate::stack::tests::kit_stack();
+        let placement = Placement {
+            columns: vec![Column { nmos: Some((0, false)), pmos: Some((1, false)), pad_high: false, x: 720 }],
+            width: 3 * stack.site,
+            sites: 3,
+            shared: vec![],
+        };
+        let cut = cut_of(&placement);
+        let m = model(&problem, &stack, &[cut], 0);
+        let cut_broken = |sites: i64| {
+            let mut values: BTreeMap<String, i64> = BTreeMap::new();
+            values.insert("sites".to_string(), sites);
+            for d in &problem.devices {
+                values.insert(yname(d, 0, false), 1);
+            }
+            m.violations(&values).contains(&"retry_cut_1".to_string())
+        };
+        assert!(cut_broken(3), "the cut arrangement at its own width");
+        assert!(cut_broken(2), "and narrower");
+        assert!(!cut_broken(4), "one site wider it is open again");
+    }
 }

@@ -13,6 +13,8 @@ pub struct Runner {
     pub python: PathBuf,
     pub script: PathBuf,
     pub limits: PathBuf,
+    /// effort of every solve so far, answered or not
+    pub spent: std::sync::Arc<std::sync::Mutex<f64>>,
 }
 
 #[derive(Debug, Clone)]
@@ -93,6 +95,8 @@ impl Runner {
         let stderr = String::from_utf8_lossy(&result.stderr);
         for line in stdout.lines().filter(|l| l.starts_with("solve:")) {
             println!("  {}", line);
+            let effort = line.split_whitespace().find_map(|w| w.strip_prefix("effort=")).and_then(|e| e.parse::<f64>().ok());
+            *self.spent.lock().unwrap() += effort.unwrap_or(0.0);
         }
         match result.status.code() {
             Some(0) => {}

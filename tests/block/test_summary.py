@@ -28,6 +28,7 @@ LEF_ARGS = ["--cell-lef-dir", str(CELL_LEFS), "--kit-lef", str(KIT_LEF)]
 MACROS = summary.read_lefs(summary.lef_files(CELL_LEFS, KIT_LEF))
 TWIN_AREA = 620.5248
 SMALL_AREA = 41.7312
+TWIN_WIRE = 1773.6
 PDK_LEF = Path(os.environ["PDK_ROOT"]) / summary.KIT_LEF if os.environ.get("PDK_ROOT") else None
 
 
@@ -52,6 +53,7 @@ def routed_run(build, design=TWIN):
     (logs / "5_1_grt.log").write_text("[INFO GRT-0012] Found 0 antenna violations.\n")
     shutil.copy(FIXTURES / "paths_twin.rpt", reports / "6_block_paths.rpt")
     shutil.copy(FIXTURES / "final_twin.v", results / "6_final.v")
+    shutil.copy(CASES / "wires_twin.def.txt", results / "6_final.def")
     return run
 
 
@@ -64,6 +66,17 @@ def set_stdcell_metric(run, value, design=TWIN):
     data = json.loads(metrics.read_text())
     data[summary.STDCELL_METRIC] = value
     metrics.write_text(json.dumps(data))
+
+
+def set_routed_def(run, case, design=TWIN):
+    shutil.copy(CASES / case, run / "results/ihp-sg13g2" / design / "base/6_final.def")
+
+
+def set_flow_wire(run, value, design=TWIN):
+    route = run / "logs/ihp-sg13g2" / design / "base/5_2_route.log"
+    text = re.sub(r"^Total wire length = [\d.]+ um\.$", f"Total wire length = {value} um.",
+                  route.read_text(), flags=re.M)
+    route.write_text(text)
 
 
 def stopped_run(build, design=FIRST):
@@ -92,6 +105,7 @@ def test_routed_twin(tmp_path, capsys):
     assert entry["stdcell_area_um2"] == pytest.approx(620.525)
     assert entry["stdcell_area_hand_um2"] == pytest.approx(TWIN_AREA)
     assert entry["wire_length_um"] == 1773
+    assert entry["wire_length_hand_um"] == pytest.approx(TWIN_WIRE)
     assert entry["violations"] == 0
     assert entry["pin_access"] == []
     assert entry["worst_path"] == {"startpoint": "b[0]", "endpoint": "s[5]",
@@ -100,7 +114,8 @@ def test_routed_twin(tmp_path, capsys):
                               "sg13g2_tiehi": 1, "sg13g2_tielo": 1, "sg13g2_xor2_1": 20}
     assert entry["run"]["wall_s"] == pytest.approx(62.76)
     assert entry["failures"] == []
-    assert re.search(r"^core_first_twin .* 620\.525 +620\.5248 ", capsys.readouterr().out, re.M)
+    printed = capsys.readouterr().out
+    assert re.search(r"^core_first_twin .* 620\.525 +620\.5248 +1773\.0 +1773\.6 ", printed, re.M)
 
 
 def test_time_report():
@@ -122,6 +137,7 @@ def test_time_report():
     "logs/ihp-sg13g2/core_first_twin/base/5_2_route.log",
     "reports/ihp-sg13g2/core_first_twin/base/6_block_paths.rpt",
     "results/ihp-sg13g2/core_first_twin/base/6_final.v",
+    "results/ihp-sg13g2/core_first_twin/base/6_final.def",
 ])
 def test_missing_file_fails(tmp_path, capsys, relative):
     run = routed_run(tmp_path)
@@ -343,3 +359,73 @@ def test_kit_lef_area():
     netlist = FIXTURES / "final_twin.v"
     instances = summary.parse_netlist(netlist.read_text(), netlist)
     assert summary.stdcell_area(instances, macros) == pytest.approx(TWIN_AREA)
+
+
+# ----------------------------------------------------------------------------
+# wire length against the routed DEF
+# ----------------------------------------------------------------------------
+
+def test_def_wire_length():
+    text = (CASES / "wires_twin.def.txt").read_text()
+    assert summary.routed_wire_length(text) == pytest.approx(TWIN_WIRE)
+    doubled = text.replace("MICRONS 1000", "MICRONS 2000")
+    assert summary.routed_wire_length(doubled) == pytest.approx(TWIN_WIRE / 2)
+
+
+def test_wire_twice_fails(tmp_path, capsys):
+    run = routed_run(tmp_path)
+    set_flow_wire(run, 2 * TWIN_WIRE)
+    out = tmp_path / "summary.json"
+    assert summary.main(["--build", str(tmp_path), "--json", str(out), *LEF_ARGS, TWIN]) == 1
+
+    result = json.loads(out.read_text())
+    assert result["passed"] is False
+    assert result["designs"][TWIN]["wire_length_hand_um"] == pytest.approx(TWIN_WIRE)
+    printed = capsys.readouterr().out
+    assert "FAIL wire length 3547.2 um" in printed
+    assert "from 1773.6 um summed from the routed DEF" in printed
+
+
+@pytest.mark.parametrize("flow, passed", [
+    (1809, True),
+    (1739, True),
+    (1810, False),
+    (1738, False),
+])
+def test_wire_tolerance(tmp_path, flow, passed):
+    run = routed_run(tmp_path)
+    set_flow_wire(run, flow)
+    entry = summary.summarise(tmp_path, TWIN, MACROS)
+    assert entry["wire_length_um"] == flow
+    mismatches = [failure for failure in entry["failures"] if "wire length" in failure]
+    assert (mismatches == []) == passed
+
+
+@pytest.mark.parametrize("case, message", [
+    ("wires_no_units.def.txt", "no UNITS DISTANCE MICRONS"),
+    ("wires_no_nets.def.txt", "no NETS section"),
+    ("wires_garbled.def.txt", "6_final.def:16: cannot parse routing: "
+                              "+ ROUTED Metal3 ( 108960 73500 ) ( 140640 * 0"),
+])
+def test_broken_def_fails(tmp_path, capsys, case, message):
+    run = routed_run(tmp_path)
+    set_routed_def(run, case)
+    out = tmp_path / "summary.json"
+    assert summary.main(["--build", str(tmp_path), "--json", str(out), *LEF_ARGS, TWIN]) == 2
+    assert message in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("old, new", [
+    ("( 60000 420 0 ) ( * 23520 )", "( 60000 42O 0 ) ( * 23520 )"),
+    ("( 72960 92820 ) ( * 97440 )", "( * 92820 ) ( * 97440 )"),
+    ("RECT ( -100 -570 100 0 )", "RECT ( -100 -570 100 )"),
+    ("( 62880 97860 ) Via1_XY", "Via1_XY ( 62880 97860 )"),
+    ("+ ROUTED Metal2 ( 62880 97860 )", "+ ROUTD Metal2 ( 62880 97860 )"),
+    ("( 62880 97860 ) Via1_XY ;", "( 62880 97860 ) Via1_XY"),
+])
+def test_garbled_routing_fails(old, new):
+    text = (CASES / "wires_twin.def.txt").read_text()
+    assert text.count(old) == 1
+    with pytest.raises(SummaryError, match="cannot parse routing"):
+        summary.routed_wire_length(text.replace(old, new))

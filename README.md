@@ -24,8 +24,9 @@ share a gate line, and neighbours share diffusion only where their facing
 terminals carry one net. The gap between two columns comes from one gap
 function of the rule values, poly-contact pad rows included. The objective is
 the width in sites, then net span, then a tie-break by device index, with the
-mirror image cut away. A cell's description may set a least width in sites,
-where the narrowest placement found no routing. Routing is a feasibility model
+mirror image cut away. A cell's description may set a least width in sites
+where narrower placements found no routing within the limits; the build log
+says that such a floor is not a proof. Routing is a feasibility model
 on a grid graph of Metal1 rows, Metal2 tracks, contacts and Via1, one flow a
 terminal pair for every net, with spacing kept as exclusions between drawn
 footprints. Every signal pin has access points on two Metal2 tracks. An
@@ -42,10 +43,13 @@ Before the routing model is solved, a negotiated-congestion router searches
 the same grid with a fixed list of seeds. A legal routing it finds is handed
 to CP-SAT as a hint. Where it finds none, its least congested routing is
 repaired: the model is solved with the metal outside a few grid columns
-around each conflict held where the router put it, in three widening
-windows, and only then is the whole model solved. The model's assignment is
-always the route. An unroutable placement is cut away with its flip twins
-and placement is solved again, up to a retry count set for each cell.
+around each conflict held where the router put it, in up to three widening
+windows, and only then is the whole model solved. A window that holds nothing
+is the whole model and is not solved twice. The model's assignment is always
+the route. A placement proved unroutable over the whole grid is cut away with
+its flip twins at its width and below, so that the same arrangement is tried
+again wider, and placement is solved again, up to a retry count set for each
+cell.
 
 The solved cell is drawn in integer nanometres, checked by plafa's own rule
 checker before and after routing, and written as GDS (gds21) and LEF. Metal

@@ -75,13 +75,22 @@ The summary exits with the status given in the table below.
 | Status | Meaning                                                         |
 |--------|-----------------------------------------------------------------|
 | 0      | every design routed with no violation, no DRT-0073 and positive slack |
-| 1      | a flow stopped, routing left violations, DRT-0073 appeared, slack is negative, or the standard-cell area differs by more than 0.5% from the sum of LEF sizes over the final netlist |
-| 2      | a run folder, report, metric, needed line, LEF or master size is missing or unreadable |
+| 1      | a flow stopped, routing left violations, DRT-0073 appeared, slack is negative, the standard-cell area differs by more than 0.5% from the sum of LEF sizes over the final netlist, or the wire length differs by more than 2% from the sum over the routed DEF |
+| 2      | a run folder, report, metric, needed line, LEF, master size or routed DEF (with its UNITS, NETS section and routing lines) is missing or unreadable |
 
 The standard-cell area is worked a second time from the routed netlist and
 the LEF SIZE of each master (fill cells, class CORE SPACER, are left out, as
 the flow leaves them out). Both blocks agree with the flow's figure to within
 0.001%.
+
+The wire length is taken from the detailed router's last total in
+`5_2_route.log` and summed a second time from the NETS section of
+`6_final.def`. Each routed segment counts with the Manhattan distance between
+its end points, divided by the DEF's UNITS DISTANCE MICRONS. Vias, RECT
+patches and end extensions are left out and special nets are not read,
+because the router counts the same way. The router also rounds its figure down
+to a whole micron, so the DEF sum is slightly larger (1571.83 um against
+1571 um for core_first, 1773.96 um against 1773 um for the twin).
 
 ## 4. Transistor-level paths
 
