@@ -22,9 +22,10 @@ platform's power grid runs unedited, the tracks come from
 floorplan, fill is plain fill and OR_SEED is 42. Timing uses a virtual clock
 of 2.5 ns with 0.5 ns of input and output delay on every port.
 
-The figures below come from ``make block`` on the sources of the commit that
-adds this report, with the cells built by ``make cells`` from the same
-sources. The CI run of that commit repeats it.
+The figures below come from ``make block`` in the development tree of
+commit 99dce31, with the cells built by ``make cells`` from the same sources.
+The CI runs of 99dce31 and 28a0676 (``.ci/run`` in fresh clones) gave the same
+cells and the same block figures, and signoff's routed check passed in both.
 
 1. Cells
 --------
