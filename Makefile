@@ -41,7 +41,7 @@ $(PLAFA): plafa/Cargo.toml plafa/Cargo.lock $(wildcard plafa/src/*.rs)
 
 cells: $(foreach c,$(CELLS),build/gds/$(c).gds)
 
-build/gds/%.gds build/lef/%.lef: cells/%.cdl cells/%.toml tech/sg13g2_template.toml solver/limits.toml tools/access_tracks.py $(PLAFA) $(VENV)/installed
+build/gds/%.gds build/lef/%.lef: cells/%.cdl cells/%.toml tech/sg13g2_template.toml solver/limits.toml tools/access_tracks.py tools/lefread.py $(PLAFA) $(VENV)/installed
 	$(PLAFA) build $* --python $(PY)
 	$(PY) tools/access_tracks.py build/lef/$*.lef --need 2
 

@@ -465,15 +465,14 @@ repository. The findings are listed in the table below.
      - medium
      - Growth keeps half the spacing rule inside the top and bottom edges
        too.
-     - The rule checker and signoff's abutment check do not see rows
-       stacked above each other; the keep-out is the fix, and no test
-       plants the case yet.
+     - ``draw::tests::metal2_growth_keeps_off_the_top_and_bottom_edges``
+       (a lone pad on the lowest row whose downward growth would end 55 nm
+       above the edge).
    * - 5
      - A commodity may send flow both ways over one edge, so metal can be
        used that carries no path. XOR2_TG_X1 keeps a Via1 on pin A whose
        Metal2 leads nowhere; it is drawn, same-net and legal, but it takes
        part of a track.
      - low
-     - None yet: the routing model of the full adders replaces the flows
-       (``todo:cell:FA_MIR_X1``).
-     - Not covered.
+     - None yet: the routing model of the full adders replaces the flows.
+     - Not covered; a row of the pending list (``todo:plafa:flow_spur``).

@@ -9,73 +9,22 @@
 # sides. Supply pins span the row by design and are not judged.
 
 import argparse
-import re
 import sys
+
+import lefread
+from lefread import LefError, signal_pins
 
 # half of M1.b and M2.b, in nm
 KEEPOUT = {"Metal1": 90, "Metal2": 105}
 
 
-class LefError(Exception):
-    pass
-
-
-def nm(text, where):
-    try:
-        return round(float(text) * 1000)
-    except ValueError:
-        raise LefError(f"{where}: not a number: {text}")
-
-
 def read_lef(text, name):
-    """Cells of a LEF: {macro: (width, [(layer, rect, owner)])}, owner a pin or 'OBS'."""
+    """Cells of a LEF: {macro: (width, [(layer, rect, owner)])}, owner a pin or 'OBS'; supplies left out."""
     cells = {}
-    macro = width = owner = layer = None
-    supply = False
-    rects = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        where = f"{name}:{number}"
-        line = raw.split("#", 1)[0].strip()
-        if not line:
-            continue
-        words = line.rstrip(";").split()
-        key = words[0]
-        if key == "MACRO":
-            macro, width, rects = words[1], None, []
-        elif macro is None:
-            continue
-        elif key == "SIZE":
-            if len(words) != 4 or words[2] != "BY":
-                raise LefError(f"{where}: cannot read SIZE")
-            width = nm(words[1], where)
-        elif key == "PIN":
-            owner, supply, layer = words[1], False, None
-        elif key == "USE":
-            supply = words[1] in ("POWER", "GROUND")
-        elif key == "OBS":
-            owner, supply, layer = "OBS", False, None
-        elif key == "LAYER":
-            layer = words[1]
-        elif key == "RECT":
-            if owner is None or layer is None or len(words) != 5:
-                raise LefError(f"{where}: cannot read RECT")
-            if not supply:
-                rects.append((layer, tuple(nm(w, where) for w in words[1:]), owner))
-        elif key == "END" and len(words) == 2 and words[1] == macro:
-            if width is None:
-                raise LefError(f"{where}: macro {macro} has no SIZE")
-            cells[macro] = (width, rects)
-            macro = None
-        elif key == "END" and len(words) == 2 and words[1] == owner:
-            owner = None
-        elif key in ("END", "CLASS", "ORIGIN", "FOREIGN", "SYMMETRY", "SITE", "DIRECTION", "PORT", "SHAPE"):
-            continue
-        else:
-            raise LefError(f"{where}: unexpected line: {raw.strip()}")
-    if macro is not None:
-        raise LefError(f"{name}: macro {macro} has no END")
-    if not cells:
-        raise LefError(f"{name}: no MACRO")
+    for macro, cell in lefread.read_lef(text, name).items():
+        rects = [(layer, rect, pin) for pin in signal_pins(cell) for layer in lefread.LAYERS for rect in cell.pins[pin][layer]]
+        rects += [(layer, rect, "OBS") for layer in lefread.LAYERS for rect in cell.obs[layer]]
+        cells[macro] = (cell.width, rects)
     return cells
 
 

@@ -236,25 +236,6 @@ fn build_structural(
     Err(Error::new(format!("{}: unroutable after {} retries", cell, description.retries)))
 }
 
-/// Grid columns of the nodes a variable names: occ_m1_x7_r2_NET, use_NET_12_m1_x7_r2_m2_x9_r2.
-pub fn columns(name: &str) -> Vec<usize> {
-    let mut out = Vec::new();
-    for (at, _) in name.match_indices("_x") {
-        let layer = &name[..at];
-        if !(layer.ends_with("m1") || layer.ends_with("m2")) {
-            continue;
-        }
-        let rest = &name[at + 2..];
-        let digits: String = rest.chars().take_while(|c| c.is_ascii_digit()).collect();
-        if !digits.is_empty() && rest[digits.len()..].starts_with("_r") {
-            if let Ok(x) = digits.parse() {
-                out.push(x);
-            }
-        }
-    }
-    out
-}
-
 /// The router's congested hint repaired by CP-SAT in windows around its broken rows: metal outside
 /// the window is held where the hint put it. Each window's model is the whole routing model with
 /// those values fixed, so its answer is an answer of the whole model; a window without an answer
@@ -272,7 +253,7 @@ fn repair(
     let mut hot: Vec<usize> = Vec::new();
     for row in rmodel.broken_rows(hint) {
         for v in row.into_iter().filter(|&v| set(v)) {
-            hot.extend(columns(rmodel.name(v)));
+            hot.extend(route::node_columns(rmodel.name(v)));
         }
     }
     if hot.is_empty() {
@@ -288,7 +269,7 @@ fn repair(
         let mut held = 0usize;
         for v in 0..rmodel.num_vars() {
             let name = rmodel.name(v);
-            let xs = columns(name);
+            let xs = route::node_columns(name);
             if metal(name) && !xs.is_empty() && !xs.iter().any(|&x| free(x)) {
                 let value = hint.get(name).copied().unwrap_or(0);
                 model.row(&format!("held_{}", name), &[(1, v)], crate::lp::Sense::Eq, value);
@@ -481,16 +462,6 @@ MP_O X y VDD VDD sg13_lv_pmos w=840n l=130n
         let real: BTreeMap<String, String> =
             [("n001_S", "S"), ("n011_S", "S_b"), ("n000_cob", "cob")].iter().map(|(a, b)| (a.to_string(), b.to_string())).collect();
         assert_eq!(real_text("joins nets VSS and n000_cob, n011_S and n001_S", &real), "joins nets VSS and cob, S_b and S");
-    }
-
-    #[test]
-    fn columns_of_node_names_only() {
-        assert_eq!(columns("occ_m1_x7_r2_n001_S"), vec![7]);
-        assert_eq!(columns("use_n001_S_12_m1_x7_r2_m2_x19_r3"), vec![7, 19]);
-        // a net named like a node part is not read as one
-        assert_eq!(columns("occ_m2_x3_r0_n003_x1"), vec![3]);
-        assert_eq!(columns("use_n003_x1_r2_5_m1_x4_r1_m1_x5_r1"), vec![4, 5]);
-        assert_eq!(columns("contact_n001_S_gate_k1_r2"), Vec::<usize>::new());
     }
 
     #[test]

@@ -656,4 +656,18 @@ mod tests {
         assert!(reserved_clear(&free.shapes, &reserved, 180, 210).is_err());
         assert!(reserved_clear(&c.shapes, &reserved, 180, 210).is_ok());
     }
+
+    #[test]
+    fn metal2_growth_keeps_off_the_top_and_bottom_edges() {
+        // a lone pad on the lowest row, another net's pad two rows up: growing downwards
+        // would end 55 nm above the edge, where the mirrored row's stub comes within M2.b
+        let (rules, _) = kit();
+        let m2_area = rules.area_nm2("M2.d").unwrap();
+        let shape = |rect, net: &str| Shape { layer: Layer::Metal2, rect, net: Some(net.to_string()) };
+        let mut c = Canvas { shapes: vec![shape(Rect::new(860, 485, 1060, 775), "A"), shape(Rect::new(860, 1165, 1060, 1455), "B")] };
+        grow_small_metal(&mut c, &[], Layer::Metal2, m2_area, 200, 210, (1920, 3780)).unwrap();
+        let grown = metal2_of(&c, "A");
+        assert!(union_area(&grown) >= m2_area, "{:?}", grown);
+        assert!(grown.iter().all(|r| r.y0 >= 105 && r.y1 <= 3780 - 105), "too near an edge: {:?}", grown);
+    }
 }

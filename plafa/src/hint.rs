@@ -5,7 +5,7 @@
 use crate::geom::Rect;
 use crate::lp::Model;
 use crate::place::Problem;
-use crate::route::{access_name, contact_name, grid_edges, occ_name, run_name, use_name, EdgeKind, Footprints, Grid, NodeLayer};
+use crate::route::{access_name, access_run, contact_name, grid_edges, occ_name, rect_at, run_name, use_name, EdgeKind, Footprints, Grid, NodeLayer};
 use std::cmp::Reverse;
 use std::collections::{BTreeMap, BTreeSet, BinaryHeap};
 
@@ -53,19 +53,15 @@ impl Graph {
 
     /// The Metal2 nodes kept free by the pad and run of an access point, as the model's rows keep them.
     fn with_access(mut self, grid: &Grid, fp: &Footprints, m2_space: i64) -> Graph {
-        let keep = m2_space / 2;
         for &x in &grid.tracks {
             for r in 0..self.nr {
-                let pad = Rect::new(grid.xs[x] - fp.via_pad_m2.0, grid.rows[r] - fp.via_pad_m2.1, grid.xs[x] + fp.via_pad_m2.0, grid.rows[r] + fp.via_pad_m2.1);
+                let pad = rect_at(grid.xs[x], grid.rows[r], fp.via_pad_m2);
                 for (d, up) in [false, true].into_iter().enumerate() {
-                    let run = crate::route::run_rect(grid, fp, x, r, up);
-                    if run.y0 < keep || run.y1 > grid.height - keep {
-                        continue;
-                    }
+                    let Some(run) = access_run(grid, fp, x, r, up, m2_space) else { continue };
                     let held: Vec<Node> = (0..self.nr)
                         .filter(|&rb| {
-                            let wire = Rect::new(grid.xs[x] - fp.m2_wire.0, grid.rows[rb] - fp.m2_wire.1, grid.xs[x] + fp.m2_wire.0, grid.rows[rb] + fp.m2_wire.1);
-                            let pad_b = Rect::new(grid.xs[x] - fp.via_pad_m2.0, grid.rows[rb] - fp.via_pad_m2.1, grid.xs[x] + fp.via_pad_m2.0, grid.rows[rb] + fp.via_pad_m2.1);
+                            let wire = rect_at(grid.xs[x], grid.rows[rb], fp.m2_wire);
+                            let pad_b = rect_at(grid.xs[x], grid.rows[rb], fp.via_pad_m2);
                             wire.distance(&run) < m2_space as f64 || wire.distance(&pad) < m2_space as f64 || pad_b.distance(&run) < m2_space as f64
                         })
                         .map(|rb| self.id(NodeLayer::Metal2, x, rb))
@@ -121,9 +117,7 @@ impl Graph {
             g.adj[b].push((a, e, cost));
             g.edge_ends.push((a, b, edge.kind));
         }
-        let rect = |x: usize, r: usize, half: (i64, i64)| -> Rect {
-            Rect::new(grid.xs[x] - half.0, grid.rows[r] - half.1, grid.xs[x] + half.0, grid.rows[r] + half.1)
-        };
+        let rect = |x: usize, r: usize, half: (i64, i64)| -> Rect { rect_at(grid.xs[x], grid.rows[r], half) };
         for i in 0..2 {
             for j in 0..2 {
                 g.pad_pad[i][j] = vec![Vec::new(); total];

@@ -84,7 +84,7 @@ impl Footprints {
     }
 }
 
-fn rect_at(x: i64, y: i64, half: (i64, i64)) -> Rect {
+pub fn rect_at(x: i64, y: i64, half: (i64, i64)) -> Rect {
     Rect::new(x - half.0, y - half.1, x + half.0, y + half.1)
 }
 
@@ -306,6 +306,33 @@ pub fn access_name(a: usize, net: &str, x: usize, r: usize) -> String {
     format!("access{}_{}_{}", a, net, node_name(NodeLayer::Metal1, x, r))
 }
 
+/// The run of an access point where it stays half the Metal2 spacing inside the cell's height.
+pub fn access_run(grid: &Grid, fp: &Footprints, x: usize, r: usize, up: bool, m2_space: i64) -> Option<Rect> {
+    let rect = run_rect(grid, fp, x, r, up);
+    let keep = m2_space / 2;
+    (rect.y0 >= keep && rect.y1 <= grid.height - keep).then_some(rect)
+}
+
+/// Grid columns of the nodes a variable names, as `node_name` spells them:
+/// occ_m1_x7_r2_NET, use_NET_12_m1_x7_r2_m2_x9_r2.
+pub fn node_columns(name: &str) -> Vec<usize> {
+    let mut out = Vec::new();
+    for (at, _) in name.match_indices("_x") {
+        let layer = &name[..at];
+        if !(layer.ends_with("m1") || layer.ends_with("m2")) {
+            continue;
+        }
+        let rest = &name[at + 2..];
+        let digits: String = rest.chars().take_while(|c| c.is_ascii_digit()).collect();
+        if !digits.is_empty() && rest[digits.len()..].starts_with("_r") {
+            if let Ok(x) = digits.parse() {
+                out.push(x);
+            }
+        }
+    }
+    out
+}
+
 pub fn run_name(a: usize, net: &str, x: usize, r: usize, up: bool) -> String {
     format!("run{}_{}_{}_{}", a, net, node_name(NodeLayer::Metal1, x, r), if up { "up" } else { "down" })
 }
@@ -456,13 +483,9 @@ pub fn model(problem: &Problem, grid: &Grid, fp: &Footprints, spaces: (i64, i64,
                             m2_pad_use.entry((x, r)).or_default().push((n, v));
                             access_vias.push((x, r, v));
                             // and a free run along the track in one direction, inside the cell's height
-                            let keep = m2_space / 2;
                             let mut dirs = vec![(-1, v)];
                             for up in [false, true] {
-                                let rect = run_rect(grid, fp, x, r, up);
-                                if rect.y0 < keep || rect.y1 > grid.height - keep {
-                                    continue;
-                                }
+                                let Some(rect) = access_run(grid, fp, x, r, up, m2_space) else { continue };
                                 let u = b.m.bin(&run_name(a, net, x, r, up));
                                 b.m.row(&format!("run_of_access{}_{}_x{}_r{}_{}", a, net, x, r, up as u8), &[(1, u), (-1, v)], Sense::Le, 0);
                                 dirs.push((1, u));
@@ -973,6 +996,16 @@ mod tests {
         let mut v = values.clone();
         v.insert(use_name("A", e, edge), 1);
         assert!(m.violations(&v).contains(&"m2_horizontal_bound".to_string()));
+    }
+
+    #[test]
+    fn node_columns_of_node_names_only() {
+        assert_eq!(node_columns(&occ_name(NodeLayer::Metal1, 7, 2, "n001_S")), vec![7]);
+        assert_eq!(node_columns("use_n001_S_12_m1_x7_r2_m2_x19_r3"), vec![7, 19]);
+        // a net named like a node part is not read as one
+        assert_eq!(node_columns("occ_m2_x3_r0_n003_x1"), vec![3]);
+        assert_eq!(node_columns("use_n003_x1_r2_5_m1_x4_r1_m1_x5_r1"), vec![4, 5]);
+        assert_eq!(node_columns(&contact_name("n001_S", "gate_k1", 2)), Vec::<usize>::new());
     }
 
     #[test]

@@ -353,8 +353,9 @@ def test_empty_cell_lef_dir_fails(tmp_path, capsys):
     assert "no cell LEF" in capsys.readouterr().err
 
 
-@pytest.mark.skipif(not (PDK_LEF and PDK_LEF.exists()), reason="kit not installed")
 def test_kit_lef_area():
+    # the project needs the kit, so a missing one fails here rather than skipping
+    assert PDK_LEF and PDK_LEF.exists(), "PDK_ROOT does not hold the kit's cell LEF"
     macros = summary.read_lefs(summary.lef_files(CELL_LEFS, PDK_LEF))
     netlist = FIXTURES / "final_twin.v"
     instances = summary.parse_netlist(netlist.read_text(), netlist)

@@ -2,7 +2,7 @@
 // ============================================================================
 // core_first_wrong.v  --  core_first with one miswired multiplexer
 // ============================================================================
-// Copied from block/core_first.v and changed by hand at sel_6.
+// Copied from block/core_first.v with the data inputs of sel_6 exchanged.
 
 module core_first (a, b, ci, s, co);
 
