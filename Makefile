@@ -39,11 +39,19 @@ $(PLAFA): plafa/Cargo.toml plafa/Cargo.lock $(wildcard plafa/src/*.rs)
 # cells: layout and LEF from each schematic
 # ---------------------------------------------------------------------------
 
-cells: $(foreach c,$(CELLS),build/gds/$(c).gds)
+cells: build/reports/generation.rst
 
+# each build's log is kept for the generation report
 build/gds/%.gds build/lef/%.lef: cells/%.cdl cells/%.toml tech/sg13g2_template.toml solver/limits.toml tools/access_tracks.py tools/lefread.py $(PLAFA) $(VENV)/installed
-	$(PLAFA) build $* --python $(PY)
-	$(PY) tools/access_tracks.py build/lef/$*.lef --need 2
+	@mkdir -p build/logs
+	set -o pipefail; $(PLAFA) build $* --python $(PY) | tee build/logs/$*.log
+	set -o pipefail; $(PY) tools/access_tracks.py build/lef/$*.lef --need 2 | tee -a build/logs/$*.log
+
+# model sizes, efforts against limits and routing figures of every cell
+build/reports/generation.rst: $(foreach c,$(CELLS),build/gds/$(c).gds) tools/generation_report.py
+	@mkdir -p $(@D)
+	$(PY) tools/generation_report.py $(foreach c,$(CELLS),build/logs/$(c).log) --limits solver/limits.toml --budget 12 \
+	    --run "make cells on $$(git describe --always --dirty 2>/dev/null || echo 'an unknown commit'), $(JOBS) jobs" --out $@
 
 # one cell rebuilt whatever its age, as a fault's command does
 cell: $(PLAFA) $(VENV)/installed

@@ -113,10 +113,17 @@ The twelve findings of the review are listed in the table below.
        every optimum unique.
      - ``tests/solver/test_solve.py`` checks that two solves give equal
        values. Cargo.lock and the ortools pin are committed. The tie-break
-       weights do not prove the optimum unique (``todo:check:unique_optimum``).
-       Signoff's rebuilt check holds the committed LEF, Liberty and Verilog
-       equal to the ones CI builds, and ``make views`` writes the Verilog from
-       the committed typical Liberty.
+       terms were removed with the full adders, because none of them was
+       proved at 24 devices: the placement model proves the width alone, and
+       an arrangement model then picks among the placements of that width
+       within its work limit (Section 7). Uniqueness of the optimum is
+       therefore not claimed, and the former pending row
+       ``todo:check:unique_optimum`` is retired: one worker, a fixed seed
+       and a deterministic-time limit make a build repeat on one solver
+       build, the arrangement limits are design values whose change may move
+       a layout, and signoff's rebuilt check holds the committed LEF,
+       Liberty and Verilog equal to the ones CI builds. ``make views`` writes
+       the Verilog from the committed typical Liberty.
    * - 8
      - A cut that excludes one unroutable placement lets its mirror image and
        its flipped twins return with the same routing problem.
@@ -361,6 +368,28 @@ it.
        signoff's routed check. The same flow on the previous LEFs stopped
        with DRT-0073 on CGEN_X1/CI, MUX2_TG_X1/A0 and XOR2_TG_X1/A in a
        development run.
+   * - 18
+     - The LP bound of the placement model cannot count diffusion breaks, so
+       FA_SRPL_X1 stayed at a bound of 15 sites against 19 after 213 units,
+       and FA_MIR_X1 stayed open.
+     - high
+     - The width is the only objective. Each strip carries the row that
+       bounds its shared joints by n - T and the floor those joints allow;
+       net spans and device indices left the objective. Each net also
+       crosses at least as many boundaries as its devices in one strip
+       less one.
+     - ``place::tests::least_runs_and_floor_of_small_strips``, the study's
+       floor check, and the placement effort of both adders in the
+       generation report.
+   * - 19
+     - A flow for every terminal pair over the whole grid gave FA_SRPL_X1
+       112,000 variables and 452,000 rows with no assignment in 200 units.
+     - high
+     - One flow per net from its first terminal, over a window of the grid
+       around its terminals widened by the description's ``route_window``;
+       the router searches the same windows and hints the model.
+     - The model sizes and routing efforts of the generation report;
+       ``route::tests`` (router hint against the model, spur, loop).
    * - 21
      - An access Via1 needs a Metal1 enclosure of 0.29 by 0.21 um. On the
        0.34 um rows it comes within M1.b of the neighbouring rows, so an
@@ -376,16 +405,32 @@ it.
      - A routing model confined to a window around each net cannot prove a
        placement unroutable, and a cut would remove a routable placement.
      - medium
-     - The routing model is not windowed yet, so every infeasibility that
-       cuts a placement is proved over the whole grid, and the cut holds only
-       at that width and below. The repair windows around the router's
-       conflicts only ever accept an answer, which is an answer of the whole
-       model, and fall back to the whole model. The width floors of
-       MUX2_TG_X1 and XOR2_TG_X1 are not proofs: narrower placements only
-       found no routing within the limits (``todo:cell:tg_area``).
-     - The build log of every cell (retries and each repair stage). The
-       windowed model of the full adders comes with them
-       (``todo:cell:FA_MIR_X1``).
+     - A windowed model without an answer, infeasible or at its limit, is
+       solved again over the whole grid; only a whole-grid infeasibility
+       cuts a placement, and a whole-grid limit fails the build. The cut
+       holds at that width and below. The repair stages only ever accept an
+       answer, which is an answer of the whole model. The width floors of
+       MUX2_TG_X1 and XOR2_TG_X1 are not proofs (``todo:cell:tg_area``).
+     - The build log of every cell and the generation report (each solve,
+       retries and placements found unroutable).
+   * - 22
+     - The crossing bound counted Metal2 rows that were withdrawn, so a
+       placement could reach a routing model with no answer.
+     - high
+     - The bound counts the Metal1 rows less the pad rows and the supply
+       straps. The row tying the summed spans to the rows times the columns
+       was built and left out, because it slowed both adders' proofs
+       (Section 7).
+     - The crossings line of every build and the crossing check that stops
+       a build whose placement exceeds the rows; the generation report.
+   * - 23
+     - Limits at ten times the measured effort allowed about 90 minutes for
+       one routing solve.
+     - high
+     - Limits at about three times the largest effort measured, the
+       arrangement limits as design values, and their sum reported at
+       1.2 s a unit against the generation row of the CI budget.
+     - The limits section of the generation report and CI's stage times.
    * - 26
      - With vertical Metal2 only, the transmission-gate cells lose their
        area and MUX2_TG_X1 found no routing at 9 sites.
@@ -474,5 +519,188 @@ repository. The findings are listed in the table below.
        Metal2 leads nowhere; it is drawn, same-net and legal, but it takes
        part of a track.
      - low
-     - None yet: the routing model of the full adders replaces the flows.
-     - Not covered; a row of the pending list (``todo:plafa:flow_spur``).
+     - The routing model of the full adders replaced the flows: each net is
+       one flow from its first terminal, and an edge carries it one way
+       only, so a dead end cannot hold flow.
+     - ``route::tests::spur_off_a_path_breaks_the_flow_rows`` (a dead-end
+       edge with a unit out and back breaks the flow rows in either
+       direction, and no conservation row).
+
+7. Review of the placement and routing models of the full adders
+================================================================
+
+The models of the full adders were planned as the architecture's Sections 3
+and 4 describe them. One fresh reviewer read that plan and the code while the
+first placement rows were being written, before any of it was committed or
+measured on the adders. During the work an arrangement stage, a new repair and
+two departures from the plan were added; a second fresh reviewer read those
+after they were written in the working tree and before they were committed,
+together with a proposed retry of arrangements, which was then not built. The
+findings of both reviews are listed in the table below, the first review's as
+1 to 11 and the second's as 12 to 19.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 1
+     - The crossing bound leaves out the horizontal Metal2 that the cell's
+       bound allows, so a placement whose seventh net crosses on one
+       Metal2 pitch is excluded although it routes.
+     - high
+     - Not taken. The issue asks for Metal1 rows only, after finding 22.
+       A Metal2 term was built and measured: FA_SRPL_X1 then placed with 7
+       nets at one boundary and the router left 79 to 93 nodes congested.
+       The width is therefore the least under the Metal1 crossing bound,
+       not the least routable width, and the documents say so.
+     - ``signoff/pending`` row ``todo:plafa:crossing_bound_valid``; the
+       crossings line of every build log and the generation report.
+   * - 2
+     - The capacity of six rows leaves out both pad rows at every
+       boundary, though a gate net may run along its own pad row.
+     - high
+     - Not taken, for the same reason as row 1.
+     - As row 1.
+   * - 3
+     - An inner series node shared without a contact was counted as a
+       crossing at its own joint, though it draws no metal.
+     - high
+     - Such a node does not cross at the joint where it is shared, in the
+       model and in the exhaustive search. A first form subtracted any
+       share of the strip at that joint, which let other inner nets through
+       (FA_MIR_X1 placed 8 crossings at one boundary in a development run);
+       the build now counts the crossings again from the placement and stops
+       if they exceed the rows.
+     - ``place::tests::inner_node_shared_does_not_cross`` (shared, not
+       shared, and a joint that is not this net's), the crossing check in
+       every build, and the exhaustive-search study.
+   * - 4
+     - A contact-escape term counts one row twice at a supply strap and is
+       not valid at every break.
+     - medium
+     - The term (a diffusion break takes its strip's contact row) was built
+       and measured: FA_SRPL_X1's placement proof did not close within 12
+       minutes, where the same LP file without it closed in 72.5 units
+       (development runs, before the inner-node count of row 3 was mended).
+       It is not in the model.
+     - The generation report (placement effort of every cell).
+   * - 5
+     - The width floor charged 395 nm for every shared joint.
+     - medium
+     - A joint with a contact is charged 510 nm, and joints without one
+       are limited to the strip's inner nodes.
+     - ``place::tests::least_runs_and_floor_of_small_strips`` (one device,
+       series pair, parallel pair, two parts, a star of three) and the
+       study, which fails if a floor is above the exhaustive width.
+   * - 6
+     - Flow round a closed loop meets every conservation row, so the model
+       may hold a net's metal that carries no path.
+     - low
+     - The decoder keeps only metal joined to the net's contacts.
+     - ``route::tests::decode_drops_metal_joined_to_no_terminal``.
+   * - 7
+     - A pin's window could count a barred edge track as one of its two.
+     - medium
+     - None needed: the grid holds no track on either cell edge, and the
+       window counts grid tracks only.
+     - ``route::tests::edge_tracks_barred``.
+   * - 8
+     - Every unroutable placement now needs a whole-grid proof, the costly
+       case of finding 19.
+     - medium
+     - The limits table is sized from the measured efforts and its sum is
+       reported against the generation budget.
+     - The limits section of the generation report.
+   * - 9
+     - A whole-grid limit would have cut a placement without a proof.
+     - medium
+     - The windowed model runs to its limit as an outcome and hands over to
+       the whole grid; a whole-grid limit fails the build, and only a
+       whole-grid infeasibility cuts.
+     - The build log of every cell. No test plants a near-zero limit.
+   * - 10
+     - With the width alone as objective the solved pitches are arbitrary.
+     - low
+     - The decoder sets each pitch to the least its own gap rows allow for
+       the solved binaries, and the arrangement stage minimises pitches
+       last, so no break or wide gap is drawn where none is needed.
+     - ``lp::tests::least_value_from_the_rows``; the drop_spacing fault,
+       whose missing Cnt.f rows then reach the drawing.
+   * - 11
+     - The mirror image of a cut placement could come back.
+     - low
+     - The cut of an unroutable placement also holds its mirror image.
+     - ``place::tests::mirror_cut_with_its_placement``.
+   * - 12
+     - The crossing bound, as rows 1 and 2, so a reported width is the
+       least under the bound, not a proof of the least routable width.
+     - high
+     - Not taken, as rows 1 and 2; the pending row states it.
+     - ``todo:plafa:crossing_bound_valid``.
+   * - 13
+     - The drawn geometry (shares, breaks, pad rows) is not fixed by the
+       slots and flips that a retry cut excludes, so a needless break could
+       be drawn and a cut could remove a geometry never routed.
+     - high
+     - The arrangement model minimises the pitches last, so each binary
+       that widens a pitch is set only where the rows force it, and the
+       decoder reads each pitch from its own gap rows. A cut still names
+       slots and flips only.
+     - ``lp::tests::least_value_from_the_rows``. No test compares a cut
+       geometry with the drawing.
+   * - 14
+     - With the tie-break terms gone the layout depends on the arrangement
+       limit and on the solver build, not only on the ortools version.
+     - medium
+     - The arrangement limits are design values, and ``solver/limits.toml``
+       says so; the three built cells' arrangements are proved optimal
+       within them. The full adders' arrangements ran to their limits, and
+       FA_MIR_X1 gave one arrangement at limits of 5, 20 and 40 units and
+       another at 80.
+     - Signoff's rebuilt check of the committed LEF, Liberty and Verilog.
+   * - 15
+     - CGEN_X1's floor of 7 sites came back, though Section 6 row 1 took it
+       out because the floor had decided the layout.
+     - medium
+     - Kept, because its only 6-site placement, with flip twins and mirror,
+       was proved unroutable over the whole grid in a development run (55.2
+       units, over the 50-unit target for one routing solve), and the
+       placement model found no other 6-site placement after the cut. The
+       floor is printed as not proved in the build.
+     - ``todo:cell:tg_area``.
+   * - 16
+     - The mirror of a cut placement is cut without being routed, while the
+       decoder rounds the centring and shared contacts down, so the mirror
+       is not the exact reflection.
+     - low
+     - None; the mirror differs by at most 5 nm in those positions.
+     - Not covered.
+   * - 17
+     - The proposed retry of other arrangements when the router fails adds
+       a recovery path, and one excluded arrangement leaves near copies.
+     - medium
+     - Not built. The arrangement instead minimises the most crowded
+       boundary first, then the columns used, then the summed crossings.
+     - The crossings line of every build.
+   * - 18
+     - The rows ``diffusion_gaps``, ``span_at_least`` and
+       ``contact_only_shared`` have no unit test of their own, and
+       ``diffusion_gaps`` holds only because two half-empty gaps are no
+       less than a break (1020 nm each with the kit's values).
+     - low
+     - None beyond the study.
+     - The study (every case up to six devices a strip, with its floor
+       check); no unit test.
+   * - 19
+     - An arrangement that finds nothing within its limit stopped the
+       build, though the proved placement is an arrangement too; a router
+       state legal to the router but not to the model was dropped.
+     - low
+     - The proved placement is kept when the arrangement finds nothing.
+       The router's dropped state is not kept.
+     - The build log; not covered by a test.

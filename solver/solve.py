@@ -24,7 +24,7 @@ LIMIT = 3
 INVALID = 4
 ARGUMENT = 5
 
-ACCEPTED = {"place": {"OPTIMAL"}, "route": {"OPTIMAL", "FEASIBLE"}}
+ACCEPTED = {"place": {"OPTIMAL"}, "arrange": {"OPTIMAL", "FEASIBLE"}, "route": {"OPTIMAL", "FEASIBLE"}}
 FAILURES = {
     "INFEASIBLE":     (INFEASIBLE, "model is infeasible"),
     "FEASIBLE":       (LIMIT, "limit reached before the optimum was proved"),

@@ -22,10 +22,15 @@ platform's power grid runs unedited, the tracks come from
 floorplan, fill is plain fill and OR_SEED is 42. Timing uses a virtual clock
 of 2.5 ns with 0.5 ns of input and output delay on every port.
 
-The figures below come from ``make block`` in the development tree of
-commit 99dce31, with the cells built by ``make cells`` from the same sources.
-The CI runs of 99dce31 and 28a0676 (``.ci/run`` in fresh clones) gave the same
-cells and the same block figures, and signoff's routed check passed in both.
+The cell figures of Section 1 come from ``make block`` in the development tree
+of commit 99dce31, with the cells built by ``make cells`` from the same
+sources; the CI runs of 99dce31 and 28a0676 (``.ci/run`` in fresh clones) gave
+the same cells and block figures, and signoff's routed check passed in both.
+The cells were then rebuilt with the placement and routing models of issue 10
+(width alone, an arrangement stage, one windowed flow a net, a converging
+router) at the same widths and bounds; Section 2 gives the block on those
+cells, from ``make block`` on the working tree of that change (``af7f036``
+and its uncommitted changes, the tree the generation report names).
 
 1. Cells
 --------
@@ -84,7 +89,11 @@ after is the sum over every window and whole model that CP-SAT solved for the
 cell: for CGEN_X1 the two 6-site proofs (9.8 and 34.3 units) and the 7-site
 routing (5.9), and for XOR2_TG_X1 two windows proved infeasible and the one
 that routed. The widths are a pending row of the sign-off
-(``todo:cell:tg_area``).
+(``todo:cell:tg_area``). After the rebuild of issue 10 the router converges on
+all three cells and CP-SAT confirms its routing in 2.45, 2.91 and 1.78 units
+(generation report); CGEN_X1's 7 sites now stand on a floor in its
+description, backed by a development run that proved its only 6-site
+placement unroutable over the whole grid.
 
 Each bound is the lowest that routed in the development runs. CGEN_X1 routes
 with no horizontal Metal2 at all. MUX2_TG_X1 routed with a bound of 4 and
@@ -110,35 +119,37 @@ after routing with the parasitics the flow extracts.
      - 738.5
      - 620.5
    * - Routed wire length (um)
-     - 1571
+     - 1674
      - 1773
    * - Worst path
      - b[0] to s[5]
      - b[0] to s[5]
    * - Worst path arrival (ns)
-     - 1.4844
+     - 1.5176
      - 1.4956
    * - Slack at 2.5 ns (ns)
-     - 0.5156
+     - 0.4824
      - 0.5044
    * - Detailed-routing violations
      - 0
      - 0
    * - Flow wall time (s)
-     - 117
-     - 105
+     - 67
+     - 58
 
 The standard-cell areas were worked a second time as the sum of the LEF
 sizes over each routed netlist (fill cells left out): 738.46 and 620.52 um2,
 within 0.001% of the flow's figures. The wire length was worked again as the
 sum of the centre lines of the routed segments in each DEF, as the detailed
-router counts it: 1571.8 and 1774.0 um, within 0.06%. ``block/summary.py``
+router counts it: 1674.9 and 1774.0 um, within 0.06%. ``block/summary.py``
 makes both checks in every run and fails past 0.5% for area and 2% for wire
 length.
 
 The project's cells make the block 19% larger than its twin, because the
 transmission-gate cells are wider than the kit cells they replace. The worst
-path is 11 ps faster and the wire 11% shorter. The worst path runs through
+path is 22 ps slower and the wire 6% shorter; before the rebuild of issue 10
+the worst path was 1.4844 ns, 11 ps faster than the twin, with 1571 um of
+wire. The worst path runs through
 the Liberty tables of the project's cells, which assume ideal input ramps;
 the transistor-level study of routed paths comes with the full form of the
 block (``todo:study:block_critical_path``).

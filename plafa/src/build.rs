@@ -19,8 +19,6 @@ use std::path::{Path, PathBuf};
 
 pub const KIT: &str = "ihp-sg13g2";
 const AREA_RULES: [&str; 4] = ["Act.d", "Gat.e", "M1.d", "M2.d"];
-/// grid columns freed on each side of the router's conflicts, one repair a margin
-const REPAIR_MARGINS: [usize; 3] = [3, 6, 12];
 
 /// Rule file of a kit under PDK_ROOT; only the one kit is drawn for.
 pub fn rules_path(pdk_root: &Path, kit: &str) -> Result<PathBuf> {
@@ -42,6 +40,8 @@ pub struct Description {
     pub m2_horizontal: Option<usize>,
     /// least width in sites, where the narrowest placement found no routing within the limit
     pub min_sites: Option<i64>,
+    /// gate columns by which each net's routing window reaches past its terminals, at least one
+    pub route_window: Option<usize>,
     #[serde(default)]
     pub notes: toml::Table,
 }
@@ -73,6 +73,7 @@ pub struct Report {
     pub width: i64,
     pub height: i64,
     pub place_effort: Vec<(f64, f64)>,
+    pub arrange_effort: Vec<(f64, f64)>,
     pub route_effort: Vec<(f64, f64)>,
     pub retries: usize,
 }
@@ -132,6 +133,10 @@ fn build_structural(
     let m2_bound = description
         .m2_horizontal
         .ok_or_else(|| Error::new(format!("{}: the description sets no m2_horizontal bound", inputs.description.display())))?;
+    let margin = description
+        .route_window
+        .filter(|&w| w >= 1)
+        .ok_or_else(|| Error::new(format!("{}: the description sets no route_window of one column or more", inputs.description.display())))?;
     let models = inputs.out.join("models").join(cell);
     std::fs::create_dir_all(&models).map_err(|e| Error::new(format!("{}: {}", models.display(), e)))?;
 
@@ -142,6 +147,7 @@ fn build_structural(
         width: 0,
         height: stack.height,
         place_effort: Vec::new(),
+        arrange_effort: Vec::new(),
         route_effort: Vec::new(),
         retries: 0,
     };
@@ -156,12 +162,41 @@ fn build_structural(
             _ => return Err(Error::new(format!("{}: no placement is left to try after {} retries", cell, attempt))),
         };
         report.place_effort.push((solution.effort, solution.limit));
-        let placement = place::decode(&problem, &stack, &model, &solution.values)?;
+        // among the placements of the proved width, the one with the fewest crossings found within the limit
+        let sites = solution.values.get("sites").copied().ok_or_else(|| Error::new("placement solution lacks sites"))?;
+        let arranged = place::arrangement(&problem, &stack, &cuts, sites);
+        let file = models.join(format!("arrange_{}.lp", attempt));
+        let before = *inputs.runner.spent.lock().unwrap();
+        let (outcome, arrangement) = inputs.runner.solve_within(&arranged, &file, "arrange", &format!("arrange_{}", cell), Some(&solution.values))?;
+        let placement = match (outcome, arrangement) {
+            (Outcome::Solved, Some(a)) => {
+                report.arrange_effort.push((a.effort, a.limit));
+                place::decode(&problem, &stack, &arranged, &a.values)?
+            }
+            (Outcome::Infeasible, _) => return Err(Error::new(format!("{}: no arrangement at the proved width of {} sites", cell, sites))),
+            // the proved placement is an arrangement too
+            _ => {
+                println!("{}: the arrangement found nothing within its limit, the proved placement is kept", cell);
+                // it ran to its limit
+                let spent = *inputs.runner.spent.lock().unwrap() - before;
+                report.arrange_effort.push((spent, spent));
+                place::decode(&problem, &stack, &model, &solution.values)?
+            }
+        };
         print_placement(&problem, &placement);
         if let Some(floor) = description.min_sites.filter(|&f| f >= placement.sites) {
             println!("{}: width floor of {} sites from the description; no narrower placement was proved unroutable", cell, floor);
         }
         place::diffusion_check(&problem, &placement)?;
+        let crossings = place::crossings(&problem, &placement);
+        let rows = stack.rows.len() - stack.pad_rows.len();
+        if let Some((k, &most)) = crossings.iter().enumerate().max_by_key(|&(k, c)| (*c, std::cmp::Reverse(k))) {
+            println!("{}: crossings: largest {} nets and supply straps at boundary {} against {} Metal1 rows", cell, most, k, rows);
+            // counted again from the placement, the crossings must keep the model's bound
+            if most > rows {
+                return Err(Error::new(format!("{}: crossing check: {} nets and straps at boundary {}, over the {} rows of the model", cell, most, k, rows)));
+            }
+        }
 
         // the devices alone go through the rule checker before any routing
         let grid = Grid::new(&problem, &stack, &placement, template.tracks.metal2_pitch, template.tracks.metal2_offset)?;
@@ -169,47 +204,45 @@ fn build_structural(
         write_shapes(&restore_names(placed.clone(), real_names), &models.join("placed.txt"))?;
         rule_check(cell, &placed, &rules)?;
 
-        // routing
+        // routing: each net in its window first, then the whole grid before anything is cut
         let spaces = (rules.nm("M1.b")?, rules.nm("M2.b")?, rules.nm("V1.b")?);
-        let (rmodel, nets) = route::model(&problem, &grid, &fp, spaces, m2_bound)?;
-        println!("{}: routing model {} variables, {} rows", cell, rmodel.num_vars(), rmodel.num_rows());
-        let rfile = models.join(format!("route_{}.lp", attempt));
-        let hint = crate::hint::hint(&problem, &grid, &fp, spaces, m2_bound, &rmodel, &nets);
-        match &hint {
-            Some(h) if h.congested == 0 => println!(
-                "{}: negotiated-congestion router: routed with seed {} in {} iterations, handed to the model as a hint that breaks {} of its rows",
-                cell,
-                h.seed,
-                h.iterations,
-                rmodel.violations(&h.values).len()
-            ),
-            Some(h) => println!(
-                "{}: negotiated-congestion router: no legal routing; its least congested one ({} nodes, seed {}, iteration {}) is handed to the model as a hint that breaks {} of its rows",
-                cell,
-                h.congested,
-                h.seed,
-                h.iterations,
-                rmodel.violations(&h.values).len()
-            ),
-            None => println!("{}: negotiated-congestion router: no net order routed every net, the model is solved without a hint", cell),
-        }
-        if let Some(h) = hint.as_ref().filter(|h| h.congested > 0) {
-            let text: String = h.conflicts.iter().map(|c| real_text(c, real_names) + "\n").collect();
-            let path = models.join(format!("route_{}.congested.txt", attempt));
-            std::fs::write(&path, text).map_err(|e| Error::new(format!("{}: {}", path.display(), e)))?;
-        }
         let spent_before = *inputs.runner.spent.lock().unwrap();
-        let repaired = match &hint {
-            Some(h) if h.congested > 0 => repair(cell, &rmodel, &h.values, inputs, &models, attempt)?,
-            _ => None,
-        };
-        let (outcome, rsolution) = match repaired {
-            Some(solution) => (Outcome::Solved, Some(solution)),
-            None => inputs.runner.solve(&rmodel, &rfile, "route", &format!("route_{}", cell), hint.as_ref().map(|h| &h.values))?,
-        };
-        let Some(rsolution) = rsolution.filter(|_| outcome == Outcome::Solved) else {
-            println!("{}: retry {}: placement above is unroutable, excluded with its flip twins", cell, attempt + 1);
-            cuts.push(place::cut_of(&placement));
+        let mut routed = None;
+        for (stage, window) in [(0usize, Some(margin)), (1, None)] {
+            let (rmodel, nets) = route::model(&problem, &grid, &fp, spaces, m2_bound, window)?;
+            let what = if stage == 0 { format!("windows of {} columns", margin) } else { "the whole grid".to_string() };
+            println!("{}: routing model over {}: {} variables, {} rows", cell, what, rmodel.num_vars(), rmodel.num_rows());
+            let tag = if stage == 0 { format!("route_{}", attempt) } else { format!("whole_{}", attempt) };
+            let hint = crate::hint::hint(&problem, &grid, &fp, spaces, m2_bound, window, &rmodel, &nets);
+            report_hint(cell, &hint, &rmodel);
+            if let Some(h) = hint.as_ref().filter(|h| h.congested > 0) {
+                let text: String = h.conflicts.iter().map(|c| real_text(c, real_names) + "\n").collect();
+                let path = models.join(format!("{}.congested.txt", tag));
+                std::fs::write(&path, text).map_err(|e| Error::new(format!("{}: {}", path.display(), e)))?;
+            }
+            let repaired = match &hint {
+                Some(h) if h.congested > 0 => repair(cell, &rmodel, &nets, &h.values, &contact_columns(&grid), inputs, &models, &tag)?,
+                _ => None,
+            };
+            let file = models.join(format!("{}.lp", tag));
+            let hint_values = hint.as_ref().map(|h| &h.values);
+            let (outcome, solution) = match repaired {
+                Some(solution) => (Outcome::Solved, Some(solution)),
+                // a window without an answer proves nothing; the whole grid must fail or run out
+                None if stage == 0 => inputs.runner.solve_within(&rmodel, &file, "route", &format!("route_{}", cell), hint_values)?,
+                None => inputs.runner.solve(&rmodel, &file, "route", &format!("whole_{}", cell), hint_values)?,
+            };
+            if let (Outcome::Solved, Some(s)) = (outcome, solution) {
+                routed = Some((s, rmodel, nets));
+                break;
+            }
+            if stage == 0 {
+                println!("{}: no routing in the windows, the whole grid is solved before the placement is cut", cell);
+            }
+        }
+        let Some((rsolution, rmodel, nets)) = routed else {
+            println!("{}: retry {}: placement above is unroutable over the whole grid, excluded with its flip twins and its mirror image", cell, attempt + 1);
+            cuts.extend(place::cuts_of(&placement));
             report.retries += 1;
             continue;
         };
@@ -218,6 +251,12 @@ fn build_structural(
         let routing = route::decode(&grid, &rmodel, &nets, &rsolution.values)?;
         let used: usize = routing.nets.values().map(|r| r.m2_edges.iter().filter(|(a, b)| a.0 != b.0).count()).sum();
         println!("{}: horizontal Metal2 {} of {} track pitches", cell, used, m2_bound);
+        let tracks: std::collections::BTreeSet<usize> = routing
+            .nets
+            .values()
+            .flat_map(|r| r.m2_edges.iter().flat_map(|(a, b)| [a.0, b.0]).chain(r.vias.iter().map(|v| v.0)))
+            .collect();
+        println!("{}: signal Metal2 on {} of {} tracks", cell, tracks.len(), grid.tracks.len());
         for (net, route) in &routing.nets {
             for a in &route.access {
                 let net = real_text(net, real_names);
@@ -236,53 +275,115 @@ fn build_structural(
     Err(Error::new(format!("{}: unroutable after {} retries", cell, description.retries)))
 }
 
-/// The router's congested hint repaired by CP-SAT in windows around its broken rows: metal outside
-/// the window is held where the hint put it. Each window's model is the whole routing model with
-/// those values fixed, so its answer is an answer of the whole model; a window without an answer
-/// proves nothing, and the next, wider one is tried before the whole model.
+/// Grid column of every contact variable, whose name holds a terminal and not a node.
+fn contact_columns(grid: &Grid) -> BTreeMap<String, usize> {
+    let mut out = BTreeMap::new();
+    for t in &grid.terminals {
+        let Ok(x) = grid.xs.binary_search(&t.x) else { continue };
+        for &r in &t.rows {
+            out.insert(crate::lp::ident(&route::contact_name(&t.net, &t.name, r)), x);
+        }
+    }
+    out
+}
+
+/// One line on what the negotiated-congestion router handed to the model.
+fn report_hint(cell: &str, hint: &Option<crate::hint::Hint>, rmodel: &crate::lp::Model) {
+    match hint {
+        Some(h) if h.congested == 0 => println!(
+            "{}: negotiated-congestion router: routed with seed {} in {} iterations, handed to the model as a hint that breaks {} of its rows",
+            cell,
+            h.seed,
+            h.iterations,
+            rmodel.violations(&h.values).len()
+        ),
+        Some(h) => println!(
+            "{}: negotiated-congestion router: no legal routing; its least congested one ({} nodes, seed {}, iteration {}) is handed to the model as a hint that breaks {} of its rows",
+            cell,
+            h.congested,
+            h.seed,
+            h.iterations,
+            rmodel.violations(&h.values).len()
+        ),
+        None => println!("{}: negotiated-congestion router: no net order routed every net, the model is solved without a hint", cell),
+    }
+}
+
+/// The router's congested hint repaired by CP-SAT in stages. Each stage frees some metal and holds
+/// the rest where the hint put it: first the nets in conflict, then those and every net whose metal
+/// lies within three grid columns of a conflict, then all metal within six columns of one. Each
+/// stage's model is the whole routing model with those values fixed, so its answer is an answer of
+/// the whole model; a stage without an answer proves nothing, and the next is tried before the
+/// whole model.
 fn repair(
     cell: &str,
     rmodel: &crate::lp::Model,
+    nets: &[String],
     hint: &BTreeMap<String, i64>,
+    contacts: &BTreeMap<String, usize>,
     inputs: &Inputs,
     models: &Path,
-    attempt: usize,
+    tag: &str,
 ) -> Result<Option<crate::solver::Solution>> {
     let metal = |name: &str| name.starts_with("occ_") || name.starts_with("use_");
     let set = |v: usize| hint.get(rmodel.name(v)).copied().unwrap_or(0) != 0;
     let mut hot: Vec<usize> = Vec::new();
+    let mut fighting: Vec<usize> = Vec::new();
     for row in rmodel.broken_rows(hint) {
-        for v in row.into_iter().filter(|&v| set(v)) {
+        // a row broken by metal names the metal; one broken for want of it names every variable
+        let any = row.iter().any(|&v| set(v));
+        for v in row.into_iter().filter(|&v| set(v) || !any) {
             hot.extend(route::node_columns(rmodel.name(v)));
+            hot.extend(contacts.get(rmodel.name(v)).copied());
+            fighting.extend(route::net_of(rmodel.name(v), nets));
         }
     }
-    if hot.is_empty() {
+    if hot.is_empty() && fighting.is_empty() {
         return Ok(None);
     }
     hot.sort();
     hot.dedup();
+    fighting.sort();
+    fighting.dedup();
+    let near = |x: usize, margin: usize| hot.iter().any(|&h| x + margin >= h && x <= h + margin);
+    // nets whose hinted metal comes within three columns of a conflict
+    let mut neighbours = fighting.clone();
+    for v in 0..rmodel.num_vars() {
+        let name = rmodel.name(v);
+        if metal(name) && set(v) && route::node_columns(name).iter().any(|&x| near(x, 3)) {
+            neighbours.extend(route::net_of(name, nets));
+        }
+    }
+    neighbours.sort();
+    neighbours.dedup();
+    let shown = |list: &[usize]| list.iter().map(|&n| nets[n].clone()).collect::<Vec<_>>().join(" ");
+    let stages: [(String, Box<dyn Fn(&str) -> bool>); 3] = [
+        (format!("nets {} free", shown(&fighting)), Box::new(|name: &str| route::net_of(name, nets).is_some_and(|n| fighting.contains(&n)))),
+        (format!("nets {} free", shown(&neighbours)), Box::new(|name: &str| route::net_of(name, nets).is_some_and(|n| neighbours.contains(&n)))),
+        (
+            format!("grid columns within 6 of {} free", hot.iter().map(|h| h.to_string()).collect::<Vec<_>>().join(" ")),
+            Box::new(|name: &str| route::node_columns(name).iter().any(|&x| near(x, 6))),
+        ),
+    ];
     let mut previous = None;
-    for (stage, margin) in REPAIR_MARGINS.iter().enumerate() {
-        let free = |x: usize| hot.iter().any(|&h| x + margin >= h && x <= h + margin);
-        let shown: Vec<String> = hot.iter().map(|h| h.to_string()).collect();
+    for (stage, (what, free)) in stages.iter().enumerate() {
         let mut model = rmodel.clone();
         let mut held = 0usize;
         for v in 0..rmodel.num_vars() {
             let name = rmodel.name(v);
-            let xs = route::node_columns(name);
-            if metal(name) && !xs.is_empty() && !xs.iter().any(|&x| free(x)) {
+            if metal(name) && !route::node_columns(name).is_empty() && !free(name) {
                 let value = hint.get(name).copied().unwrap_or(0);
                 model.row(&format!("held_{}", name), &[(1, v)], crate::lp::Sense::Eq, value);
                 held += 1;
             }
         }
-        // a window that holds nothing is the whole model, and one that holds what the last held is that model again
+        // a stage that holds nothing is the whole model, and one that holds what the last held is that model again
         if held == 0 || previous == Some(held) {
-            break;
+            continue;
         }
         previous = Some(held);
-        println!("{}: repair {}: grid columns within {} of {} free, {} metal variables elsewhere held at the hint", cell, stage + 1, margin, shown.join(" "), held);
-        let file = models.join(format!("repair_{}_{}.lp", attempt, stage + 1));
+        println!("{}: repair {}: {}, {} metal variables elsewhere held at the hint", cell, stage + 1, what, held);
+        let file = models.join(format!("{}_repair_{}.lp", tag, stage + 1));
         let (outcome, solution) = inputs.runner.solve_within(&model, &file, "route", &format!("repair_{}", cell), Some(hint))?;
         if let (Outcome::Solved, Some(s)) = (outcome, solution) {
             return Ok(Some(s));

@@ -166,7 +166,17 @@ impl<'a> Cell<'a> {
         let nets_of = |mask: u64| {
             (0..self.problem.devices.len()).filter(|d| mask >> d & 1 == 1).fold(0u64, |m, d| m | self.signal[d])
         };
-        let cross = (nets_of(placed) & nets_of(all & !placed)).count_ones() as i64;
+        let mut crossing = nets_of(placed) & nets_of(all & !placed);
+        // an inner node shared without a contact draws no metal across its joint
+        for (x, y) in [(a.0, b.0), (a.1, b.1)] {
+            if let (Some(x), Some(y)) = (x, y) {
+                let net = self.ends(x).1;
+                if net == self.ends(y).0 && self.inner[net] {
+                    crossing &= !(1u64 << net);
+                }
+            }
+        }
+        let cross = crossing.count_ones() as i64;
         let strap = |x: Option<Slot>, y: Option<Slot>, supply: usize| {
             x.is_some_and(|x| self.ends(x).1 == supply) || y.is_some_and(|y| self.ends(y).0 == supply)
         };

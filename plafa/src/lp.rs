@@ -99,6 +99,30 @@ impl Model {
         out
     }
 
+    /// The least value of v that the rows allow with every other variable at its value; rows that
+    /// hold a variable for which `free` is true are left out.
+    pub fn least(&self, v: usize, values: &BTreeMap<String, i64>, free: &dyn Fn(usize) -> bool) -> i64 {
+        let value = |u: usize| values.get(&self.vars[u].0).copied().unwrap_or(0);
+        let mut least = self.vars[v].1;
+        for (_, terms, sense, rhs) in &self.rows {
+            let Some(&(c, _)) = terms.iter().find(|&&(_, u)| u == v) else { continue };
+            if terms.iter().any(|&(_, u)| u != v && free(u)) {
+                continue;
+            }
+            let rest: i64 = terms.iter().filter(|&&(_, u)| u != v).map(|&(c, u)| c * value(u)).sum();
+            // c v + rest >= rhs with c > 0, or c v + rest <= rhs with c < 0
+            let bound = match sense {
+                Sense::Ge if c > 0 => Some((rhs - rest, c)),
+                Sense::Le if c < 0 => Some((rest - rhs, -c)),
+                _ => None,
+            };
+            if let Some((num, den)) = bound {
+                least = least.max(num.div_euclid(den) + (num.rem_euclid(den) != 0) as i64);
+            }
+        }
+        least
+    }
+
     pub fn minimise(&mut self, v: usize, weight: i64) {
         *self.objective.entry(v).or_insert(0) += weight;
     }
@@ -164,6 +188,24 @@ impl Model {
 
 #[cfg(test)]
 mod tests {
+    #[test]
+    fn least_value_from_the_rows() {
+        let mut m = Model::new();
+        let p = m.var("p", 0, 1000);
+        let q = m.var("q", 0, 1000);
+        let a = m.bin("a");
+        let b = m.bin("b");
+        m.row("gap_a", &[(1, p), (-510, a)], Sense::Ge, 0);
+        m.row("gap_b", &[(-1, p), (395, b)], Sense::Le, 0);
+        m.row("sum", &[(1, p), (1, q)], Sense::Ge, 2000);
+        let values: BTreeMap<String, i64> = [("a", 1), ("b", 1), ("p", 900), ("q", 0)].iter().map(|(k, v)| (k.to_string(), *v)).collect();
+        // the sum row holds the other pitch and is left out
+        assert_eq!(m.least(p, &values, &|u| u == q), 510);
+        let values: BTreeMap<String, i64> = [("a", 0), ("b", 1)].iter().map(|(k, v)| (k.to_string(), *v)).collect();
+        assert_eq!(m.least(p, &values, &|u| u == q), 395);
+        assert_eq!(m.least(p, &values, &|_| false), 2000);
+    }
+
     use super::*;
 
     #[test]

@@ -96,13 +96,14 @@ fn run(args: &[String]) -> Result<(), String> {
         list.iter().map(|(e, l)| format!("{:.4}/{}", e, l)).collect::<Vec<_>>().join(" ")
     };
     println!(
-        "{}: {} sites, {:.3} x {:.3} um = {:.3} um2; placement effort {} ; routing effort {} ; retries {} ; {:.1} s",
+        "{}: {} sites, {:.3} x {:.3} um = {:.3} um2; placement effort {} ; arrangement effort {} ; routing effort {} ; retries {} ; {:.1} s",
         report.cell,
         report.sites,
         report.width as f64 / 1000.0,
         report.height as f64 / 1000.0,
         area,
         effort(&report.place_effort),
+        effort(&report.arrange_effort),
         effort(&report.route_effort),
         report.retries,
         start.elapsed().as_secs_f64()

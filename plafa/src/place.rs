@@ -10,10 +10,6 @@ use std::collections::{BTreeMap, BTreeSet};
 
 pub const SUPPLIES: [&str; 2] = ["VSS", "VDD"];
 
-// objective weights, each above the largest sum of the terms below it
-const WEIGHT_SITES: i64 = 1_000_000_000_000;
-const WEIGHT_SPAN: i64 = 200_000_000;
-const WEIGHT_RAW: i64 = 50_000;
 
 #[derive(Debug, Clone)]
 pub struct Device {
@@ -168,17 +164,138 @@ pub struct Cut {
     pub sites: i64,
 }
 
+/// The diffusion graph of one strip: its nets are vertices and its devices edges.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Runs {
+    pub devices: usize,
+    /// least number of diffusion runs: over the graph's connected parts, max(1, odd-degree nets / 2)
+    pub least: usize,
+    /// inner nets of the strip, the only places a joint may go without a contact
+    pub inner: usize,
+}
+
+impl Runs {
+    /// Joints that may share diffusion.
+    pub fn joints(&self) -> usize {
+        self.devices - self.least
+    }
+
+    /// Least raw width the strip allows: a break between runs, the cheapest joints inside them.
+    pub fn floor(&self, edge: i64, brk: i64, bare: i64, contacted: i64) -> i64 {
+        let shared = self.joints() as i64;
+        let bare_joints = shared.min(self.inner as i64);
+        2 * edge + brk * (self.least as i64 - 1) + bare * bare_joints + contacted * (shared - bare_joints)
+    }
+}
+
+/// The least raw width that the diffusion runs of either strip allow, in nm.
+pub fn floor_width(problem: &Problem, stack: &Stack) -> i64 {
+    let (brk, bare, contacted) = floor_gaps(stack);
+    [false, true]
+        .iter()
+        .map(|&pmos| runs(problem, pmos))
+        .filter(|r| r.devices > 0)
+        .map(|r| r.floor(stack.edge(), brk, bare, contacted))
+        .max()
+        .unwrap_or(0)
+}
+
+/// Gaps of a break, a joint without and a joint with a contact; every neighbour keeps the pad clearance.
+fn floor_gaps(stack: &Stack) -> (i64, i64, i64) {
+    let pad = stack.gap(Gap::PadClear);
+    (stack.gap(Gap::Break), stack.gap(Gap::SharedBare).max(pad), stack.gap(Gap::SharedContact).max(pad))
+}
+
+/// Count the least diffusion runs of one strip.
+pub fn runs(problem: &Problem, pmos: bool) -> Runs {
+    let strip = problem.strip(pmos);
+    let mut nets: Vec<&str> = strip.iter().flat_map(|d| [d.drain.as_str(), d.source.as_str()]).collect();
+    nets.sort();
+    nets.dedup();
+    let at = |net: &str| nets.binary_search(&net).unwrap();
+    let mut parent: Vec<usize> = (0..nets.len()).collect();
+    fn root(parent: &mut Vec<usize>, mut v: usize) -> usize {
+        while parent[v] != v {
+            parent[v] = parent[parent[v]];
+            v = parent[v];
+        }
+        v
+    }
+    let mut degree = vec![0usize; nets.len()];
+    for d in &strip {
+        let (a, b) = (at(&d.drain), at(&d.source));
+        degree[a] += 1;
+        degree[b] += 1;
+        let (ra, rb) = (root(&mut parent, a), root(&mut parent, b));
+        parent[ra] = rb;
+    }
+    let mut odd: BTreeMap<usize, usize> = BTreeMap::new();
+    for v in 0..nets.len() {
+        let r = root(&mut parent, v);
+        *odd.entry(r).or_insert(0) += degree[v] % 2;
+    }
+    let least = odd.values().map(|&o| (o / 2).max(1)).sum();
+    let inner = nets.iter().filter(|n| problem.inner.contains(**n)).count();
+    Runs { devices: strip.len(), least, inner }
+}
+
 fn yname(d: &Device, k: usize, flip: bool) -> String {
     format!("y_{}_k{}_f{}", d.name, k, flip as u8)
 }
 
 /// Write the placement model of one cell.
 pub fn model(problem: &Problem, stack: &Stack, cuts: &[Cut], min_sites: i64) -> Model {
+    let (mut m, sites, _) = rows(problem, stack, cuts, min_sites);
+    m.minimise(sites, 1);
+    m
+}
+
+/// The arrangement model: the width held at the proved number of sites, and among those
+/// placements, as far as its limit reaches, the one whose most crowded boundary holds the fewest
+/// nets, then with the fewest columns, then whose nets cross the fewest boundaries, then whose
+/// pitches are least, so that no break or wide gap is drawn where none is needed.
+pub fn arrangement(problem: &Problem, stack: &Stack, cuts: &[Cut], sites: i64) -> Model {
+    let (mut m, width, crossings) = rows(problem, stack, cuts, 0);
+    m.row("width_proved", &[(1, width)], Sense::Eq, sites);
+    let k_max = problem.slots;
+    let pitch_sum = stack.gap(Gap::Break) * k_max as i64;
+    let cross_weight = pitch_sum + 1;
+    let most = m.var("crossings_most", 0, stack.rows.len() as i64);
+    for k in 0..k_max.saturating_sub(1) {
+        if let Some(row) = crossings.get(k) {
+            let mut t = row.clone();
+            t.push((-1, most));
+            m.row(&format!("crossings_most_k{}", k), &t, Sense::Le, 0);
+        }
+    }
+    let all: i64 = crossings.iter().map(|r| r.len() as i64).sum();
+    // columns used: a PMOS and an NMOS of one gate net share a column and one pad where they can
+    let column_weight = cross_weight * (all + 1);
+    m.minimise(most, column_weight * (k_max as i64 + 1));
+    for k in 0..k_max {
+        if let Some(c) = m.get(&format!("col_k{}", k)) {
+            m.minimise(c, column_weight);
+        }
+    }
+    for row in &crossings {
+        for &(_, v) in row {
+            m.minimise(v, cross_weight);
+        }
+    }
+    for k in 0..k_max.saturating_sub(1) {
+        if let Some(p) = m.get(&format!("pitch_k{}", k)) {
+            m.minimise(p, 1);
+        }
+    }
+    m
+}
+
+/// Every row of the placement model; returns it with the sites variable and each boundary's crossing terms.
+fn rows(problem: &Problem, stack: &Stack, cuts: &[Cut], min_sites: i64) -> (Model, usize, Vec<Vec<(i64, usize)>>) {
     let mut m = Model::new();
     let cell = &problem.cell;
     let k_max = problem.slots;
     let devices = &problem.devices;
-    let count = devices.len() as i64;
 
     // device to slot and flip
     let mut y = vec![vec![[0usize; 2]; k_max]; devices.len()];
@@ -285,6 +402,7 @@ pub fn model(problem: &Problem, stack: &Stack, cuts: &[Cut], min_sites: i64) -> 
                 t.extend(end_terms(pmos, k, net, true));
             }
             m.row(&format!("share_contact_{}_k{}", tag, k), &t, Sense::Ge, 0);
+            m.row(&format!("contact_only_shared_{}_k{}", tag, k), &[(1, shc), (-1, sh)], Sense::Le, 0);
             m.row(
                 &format!("break_{}_k{}", tag, k),
                 &[(1, br), (-1, occ[k][s]), (-1, occ[k + 1][s]), (1, sh)],
@@ -381,9 +499,27 @@ pub fn model(problem: &Problem, stack: &Stack, cuts: &[Cut], min_sites: i64) -> 
     if min_sites > 0 {
         m.row("width_floor", &[(1, sites)], Sense::Ge, min_sites);
     }
-    m.minimise(sites, WEIGHT_SITES);
-    for &p in &pitch {
-        m.minimise(p, WEIGHT_RAW / 5);
+
+    // diffusion runs: each strip shares at most n - T joints, and the gaps it must leave set a floor
+    let (brk, bare, contacted) = floor_gaps(stack);
+    for (s, tag) in [(0usize, "N"), (1usize, "P")] {
+        let runs = runs(problem, s == 1);
+        if runs.devices == 0 {
+            continue;
+        }
+        let share: Vec<(i64, usize)> = (0..k_max.saturating_sub(1)).map(|k| (1, m.get(&format!("share_{}_k{}", tag, k)).unwrap())).collect();
+        m.row(&format!("diffusion_runs_{}", tag), &share, Sense::Le, runs.joints() as i64);
+        // strip neighbours stand a break apart unless they share, and a bare joint only at an inner node
+        let mut t: Vec<(i64, usize)> = pitch.iter().map(|&p| (1, p)).collect();
+        for k in 0..k_max.saturating_sub(1) {
+            let sh = m.get(&format!("share_{}_k{}", tag, k)).unwrap();
+            let shc = m.get(&format!("share_contact_{}_k{}", tag, k)).unwrap();
+            t.push((brk - bare, sh));
+            t.push((bare - contacted, shc));
+        }
+        m.row(&format!("diffusion_gaps_{}", tag), &t, Sense::Ge, brk * (runs.devices as i64 - 1));
+        let floor = runs.floor(stack.edge(), brk, bare, contacted);
+        m.row(&format!("diffusion_floor_{}", tag), &[(1, sites)], Sense::Ge, (floor + stack.site - 1) / stack.site);
     }
 
     // net spans and the crossing bound
@@ -415,18 +551,42 @@ pub fn model(problem: &Problem, stack: &Stack, cuts: &[Cut], min_sites: i64) -> 
                 m.row(&format!("span_left_on_{}_k{}", net, k), &[(1, left[k]), (-1, left[k - 1])], Sense::Ge, 0);
                 m.row(&format!("span_right_on_{}_k{}", net, k), &[(1, right[k - 1]), (-1, right[k])], Sense::Ge, 0);
             }
-            m.minimise(left[k], WEIGHT_SPAN);
-            m.minimise(right[k], WEIGHT_SPAN);
         }
+        // an inner node shared without a contact draws no metal across its joint
+        let inner_strip = problem.inner.contains(net).then(|| if devices.iter().any(|d| d.pmos && (&d.drain == net || &d.source == net)) { "P" } else { "N" });
+        let mut span = Vec::new();
         for k in 0..k_max.saturating_sub(1) {
             let c = m.bin(&format!("cross_{}_k{}", net, k));
-            m.row(&format!("cross_{}_k{}", net, k), &[(1, c), (-1, left[k]), (-1, right[k + 1])], Sense::Ge, -1);
+            let mut t = vec![(1, c), (-1, left[k]), (-1, right[k + 1])];
+            if let Some(tag) = inner_strip {
+                // this net is the one shared at the joint: the strip shares there and its left device ends on it
+                let here = m.bin(&format!("inner_shared_{}_k{}", net, k));
+                let sh = m.get(&format!("share_{}_k{}", tag, k)).unwrap();
+                m.row(&format!("inner_shared_on_share_{}_k{}", net, k), &[(1, here), (-1, sh)], Sense::Le, 0);
+                let mut ends = vec![(1, here)];
+                ends.extend(end_terms(tag == "P", k, net, true).into_iter().map(|(c, v)| (-c, v)));
+                m.row(&format!("inner_shared_at_end_{}_k{}", net, k), &ends, Sense::Le, 0);
+                t.push((1, here));
+            }
+            m.row(&format!("cross_{}_k{}", net, k), &t, Sense::Ge, -1);
             cross_terms[k].push((1, c));
+            span.push((1, c));
+        }
+        // the devices of one strip on the net stand in columns of their own
+        let least = [false, true]
+            .iter()
+            .map(|&pmos| devices.iter().filter(|d| d.pmos == pmos && (&d.gate == net || &d.drain == net || &d.source == net)).count())
+            .max()
+            .unwrap_or(0);
+        if least > 1 && inner_strip.is_none() {
+            m.row(&format!("span_at_least_{}", net), &span, Sense::Ge, least as i64 - 1);
         }
     }
     let free_rows = (stack.rows.len() - stack.pad_rows.len()) as i64;
+    let mut boundaries = Vec::new();
     for k in 0..k_max.saturating_sub(1) {
         let mut t = cross_terms[k].clone();
+        // a supply strap takes its strip's contact row
         for (s, supply) in [(0usize, "VSS"), (1usize, "VDD")] {
             let strap = m.bin(&format!("strap_{}_k{}", supply, k));
             for v in end_terms(s == 1, k, supply, true).into_iter().chain(end_terms(s == 1, k + 1, supply, false)) {
@@ -435,6 +595,7 @@ pub fn model(problem: &Problem, stack: &Stack, cuts: &[Cut], min_sites: i64) -> 
             t.push((1, strap));
         }
         m.row(&format!("crossing_bound_k{}", k), &t, Sense::Le, free_rows);
+        boundaries.push(t);
     }
 
     // mirror cut: the netlist's first device in the left half
@@ -447,20 +608,6 @@ pub fn model(problem: &Problem, stack: &Stack, cuts: &[Cut], min_sites: i64) -> 
     }
     m.row(&format!("mirror_cut_{}", first.name), &t, Sense::Le, -1);
 
-    // tie-break: earlier devices further left, unflipped, pads low
-    for d in devices {
-        for k in 0..k_max {
-            for f in [false, true] {
-                let w = 2 * (count - d.index as i64) * k as i64 + f as i64;
-                if w > 0 {
-                    m.minimise(y[d.index][k][f as usize], w);
-                }
-            }
-        }
-    }
-    for k in 0..k_max {
-        m.minimise(pad[k], 1);
-    }
 
     // routing retries: exclude each failed placement and its flip twins at its width and below;
     // a wider copy of the same arrangement has other tracks and is tried again
@@ -478,7 +625,7 @@ pub fn model(problem: &Problem, stack: &Stack, cuts: &[Cut], min_sites: i64) -> 
         }
         m.row(&format!("retry_cut_{}", i + 1), &t, Sense::Le, n - 1 - n * cut.sites);
     }
-    m
+    (m, sites, boundaries)
 }
 
 /// Read a solved placement back from the solver's values.
@@ -514,13 +661,17 @@ pub fn decode(problem: &Problem, stack: &Stack, m: &Model, values: &BTreeMap<Str
         let place = if d.pmos { &mut columns[k].pmos } else { &mut columns[k].nmos };
         *place = Some((d.index, f));
     }
-    let mut x = stack.edge();
     let mut shared = Vec::new();
+    for k in 0..used.saturating_sub(1) {
+        shared.push([get(&format!("share_N_k{}", k))? == 1, get(&format!("share_P_k{}", k))? == 1]);
+    }
+    // the objective is the width alone, so each pitch is set to the least that its own gap rows allow
+    let pitches: Vec<usize> = (0..k_max.saturating_sub(1)).filter_map(|k| m.get(&format!("pitch_k{}", k))).collect();
+    let mut x = stack.edge();
     for k in 0..used {
         columns[k].x = x;
         if k + 1 < used {
-            x += get(&format!("pitch_k{}", k))?;
-            shared.push([get(&format!("share_N_k{}", k))? == 1, get(&format!("share_P_k{}", k))? == 1]);
+            x += m.least(pitches[k], values, &|u| pitches.contains(&u));
         }
     }
     let sites = get("sites")?;
@@ -536,6 +687,44 @@ pub fn decode(problem: &Problem, stack: &Stack, m: &Model, values: &BTreeMap<Str
     Ok(Placement { columns, width, sites, shared })
 }
 
+/// Nets and supply straps across each boundary of a placement, as the crossing bound counts them.
+pub fn crossings(problem: &Problem, placement: &Placement) -> Vec<usize> {
+    let cols = &placement.columns;
+    let nets_at = |k: usize| -> BTreeSet<&str> {
+        let mut out = BTreeSet::new();
+        for (d, _) in [cols[k].nmos, cols[k].pmos].into_iter().flatten() {
+            let dev = &problem.devices[d];
+            for n in [&dev.gate, &dev.drain, &dev.source] {
+                if !Problem::is_supply(n) {
+                    out.insert(n.as_str());
+                }
+            }
+        }
+        out
+    };
+    let mut out = Vec::new();
+    for k in 0..cols.len().saturating_sub(1) {
+        let left: BTreeSet<&str> = (0..=k).flat_map(|j| nets_at(j)).collect();
+        let right: BTreeSet<&str> = (k + 1..cols.len()).flat_map(|j| nets_at(j)).collect();
+        let mut count = left.intersection(&right).count();
+        for s in 0..2 {
+            let pmos = s == 1;
+            let (a, b) = (placement.at(k, pmos), placement.at(k + 1, pmos));
+            let right_net = a.map(|(d, f)| problem.devices[d].ends(f).1);
+            let left_net = b.map(|(d, f)| problem.devices[d].ends(f).0);
+            if placement.shared[k][s] && right_net.is_some_and(|n| problem.inner.contains(n)) {
+                count -= 1;
+            }
+            let supply = if pmos { "VDD" } else { "VSS" };
+            if right_net == Some(supply) || left_net == Some(supply) {
+                count += 1;
+            }
+        }
+        out.push(count);
+    }
+    out
+}
+
 /// The cut that excludes a placement and its flip twins.
 pub fn cut_of(placement: &Placement) -> Cut {
     let mut slots = Vec::new();
@@ -546,6 +735,21 @@ pub fn cut_of(placement: &Placement) -> Cut {
     }
     slots.sort();
     Cut { slots, sites: placement.sites }
+}
+
+/// The cuts of a placement and of its mirror image, which the mirror cut lets through when the
+/// first device stands in the middle column.
+pub fn cuts_of(placement: &Placement) -> Vec<Cut> {
+    let cut = cut_of(placement);
+    let last = placement.columns.len() - 1;
+    let mut mirror: Vec<(usize, usize, bool)> = cut.slots.iter().map(|&(d, k, f)| (d, last - k, !f)).collect();
+    mirror.sort();
+    let mirror = Cut { slots: mirror, sites: cut.sites };
+    if mirror.slots == cut.slots {
+        vec![cut]
+    } else {
+        vec![cut, mirror]
+    }
 }
 
 /// Every merged diffusion must join terminals of one net only.
@@ -584,6 +788,43 @@ mod tests {
     use crate::netlist::parse_cdl;
     use std::collections::BTreeMap;
 
+    fn strip_problem(nmos: &[(&str, &str)], ports: &str) -> Problem {
+        let pins: Vec<String> = ports.split_whitespace().map(|p| format!("{}:I", p)).collect();
+        let mut cdl = format!(".SUBCKT T {} VDD VSS\n*.PININFO {} VDD:B VSS:B\n", ports, pins.join(" "));
+        for (i, (d, s)) in nmos.iter().enumerate() {
+            cdl += &format!("MN{} {} G {} VSS sg13_lv_nmos w=420n l=130n\n", i, d, s);
+        }
+        cdl += ".ENDS\n";
+        Problem::new(&parse_cdl(&cdl, "t.cdl").unwrap().remove(0)).unwrap()
+    }
+
+    #[test]
+    fn least_runs_and_floor_of_small_strips() {
+        let stack = crate::stack::tests::kit_stack();
+        let (brk, bare, contacted) = floor_gaps(&stack);
+        assert_eq!((brk, bare, contacted), (1020, 395, 510));
+        // one device: one run, two half-empty edges
+        let one = runs(&strip_problem(&[("Y", "VSS")], "G Y"), false);
+        assert_eq!(one, Runs { devices: 1, least: 1, inner: 0 });
+        assert_eq!(one.floor(stack.edge(), brk, bare, contacted), 1020);
+        // a series pair through an inner node: one run, a bare joint
+        let series = runs(&strip_problem(&[("Y", "n1"), ("n1", "VSS")], "G Y"), false);
+        assert_eq!(series, Runs { devices: 2, least: 1, inner: 1 });
+        assert_eq!(series.floor(stack.edge(), brk, bare, contacted), 1020 + 395);
+        // a parallel pair: no odd net, still one run, a contacted joint
+        let parallel = runs(&strip_problem(&[("Y", "VSS"), ("Y", "VSS")], "G Y"), false);
+        assert_eq!(parallel, Runs { devices: 2, least: 1, inner: 0 });
+        assert_eq!(parallel.floor(stack.edge(), brk, bare, contacted), 1020 + 510);
+        // two parts: two runs and a break
+        let apart = runs(&strip_problem(&[("Y", "VSS"), ("Z", "W")], "G Y Z W"), false);
+        assert_eq!(apart, Runs { devices: 2, least: 2, inner: 0 });
+        assert_eq!(apart.floor(stack.edge(), brk, bare, contacted), 1020 + 1020);
+        // a star of three: four odd nets, two runs, one joint
+        let star = runs(&strip_problem(&[("X", "a"), ("X", "b"), ("X", "c")], "G X a b c"), false);
+        assert_eq!(star, Runs { devices: 3, least: 2, inner: 0 });
+        assert_eq!(star.floor(stack.edge(), brk, bare, contacted), 1020 + 1020 + 510);
+    }
+
     #[test]
     fn retry_cut_holds_at_its_width_only() {
         let cdl = ".SUBCKT INV A Y VDD VSS\n*.PININFO A:I Y:O VDD:B VSS:B\n\
@@ -609,5 +850,46 @@ mod tests {
         assert!(cut_broken(3), "the cut arrangement at its own width");
         assert!(cut_broken(2), "and narrower");
         assert!(!cut_broken(4), "one site wider it is open again");
+    }
+
+    #[test]
+    fn inner_node_shared_does_not_cross() {
+        let stack = crate::stack::tests::kit_stack();
+        let problem = strip_problem(&[("Y", "n1"), ("n1", "VSS")], "G Y");
+        assert!(problem.inner.contains("n1"));
+        let m = model(&problem, &stack, &[], 0);
+        let broken = |shared: i64, first: &str| {
+            let mut values: BTreeMap<String, i64> = BTreeMap::new();
+            for name in [first, "y_MN1_k1_f0", "left_n1_k0", "left_n1_k1", "right_n1_k0", "right_n1_k1"] {
+                values.insert(name.to_string(), 1);
+            }
+            values.insert("share_N_k0".to_string(), shared);
+            values.insert("inner_shared_n1_k0".to_string(), shared);
+            values.insert("cross_n1_k0".to_string(), 0);
+            m.violations(&values).into_iter().filter(|r| r.starts_with("cross_n1_k0") || r.starts_with("inner_shared")).collect::<Vec<_>>()
+        };
+        assert!(broken(1, "y_MN0_k0_f0").is_empty(), "a shared inner node draws no metal across its joint");
+        assert_eq!(broken(0, "y_MN0_k0_f0"), vec!["cross_n1_k0"], "contacted on both sides it crosses");
+        // flipped, the left device ends on Y, so a joint there is not n1's
+        assert_eq!(broken(1, "y_MN0_k0_f1"), vec!["inner_shared_at_end_n1_k0"]);
+    }
+
+    #[test]
+    fn mirror_cut_with_its_placement() {
+        let placement = Placement {
+            columns: vec![
+                Column { nmos: Some((0, false)), pmos: Some((1, true)), pad_high: false, x: 510 },
+                Column { nmos: Some((2, true)), pmos: None, pad_high: true, x: 1020 },
+            ],
+            width: 4 * 480,
+            sites: 4,
+            shared: vec![[false, false]],
+        };
+        let cuts = cuts_of(&placement);
+        assert_eq!(cuts.len(), 2);
+        assert_eq!(cuts[0].slots, vec![(0, 0, false), (1, 0, true), (2, 1, true)]);
+        // mirrored: columns reversed and every device flipped
+        assert_eq!(cuts[1].slots, vec![(0, 1, true), (1, 1, false), (2, 0, false)]);
+        assert!(cuts.iter().all(|c| c.sites == 4));
     }
 }

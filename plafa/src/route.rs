@@ -48,6 +48,8 @@ pub struct Grid {
     pub fixed: Vec<(usize, usize, String)>,
     /// neighbouring gate columns too close for pads in one row
     pub narrow: Vec<(usize, usize)>,
+    /// gate column centres, left to right
+    pub columns: Vec<i64>,
 }
 
 /// The drawn extent of a node's metal for each use, as half sizes (x, y).
@@ -195,7 +197,30 @@ impl Grid {
             .filter(|&k| cols[k + 1].x - cols[k].x < stack.gap(crate::stack::Gap::PadSameRow))
             .map(|k| (k, k + 1))
             .collect();
-        Ok(Grid { xs, rows: stack.rows.clone(), tracks, width, height: stack.height, terminals, fixed, narrow })
+        let columns = cols.iter().map(|c| c.x).collect();
+        Ok(Grid { xs, rows: stack.rows.clone(), tracks, width, height: stack.height, terminals, fixed, narrow, columns })
+    }
+
+    /// The grid columns (indices into xs) a net may use: its terminals' extent widened by `margin`
+    /// gate columns on each side, or the whole grid; a pin's window holds at least two Metal2 tracks.
+    pub fn window(&self, net: &str, margin: Option<usize>, pin: bool) -> (usize, usize) {
+        let last = self.xs.len() - 1;
+        let Some(mut margin) = margin else { return (0, last) };
+        let xs: Vec<i64> = self.terminals.iter().filter(|t| t.net == net).map(|t| t.x).collect();
+        let (Some(&lo), Some(&hi)) = (xs.iter().min(), xs.iter().max()) else { return (0, last) };
+        loop {
+            let left = self.columns.iter().filter(|&&c| c < lo).count();
+            let right = self.columns.iter().filter(|&&c| c <= hi).count();
+            let x0 = if left >= margin { self.columns[left - margin] } else { 0 };
+            let x1 = if right + margin <= self.columns.len() { self.columns[right + margin - 1] } else { self.width };
+            let a = self.xs.iter().position(|&x| x >= x0).unwrap_or(0);
+            let b = self.xs.iter().rposition(|&x| x <= x1).unwrap_or(last);
+            let whole = x0 == 0 && x1 == self.width;
+            if whole || !pin || self.tracks.iter().filter(|&&t| t >= a && t <= b).count() >= 2 {
+                return (a, b);
+            }
+            margin += 1;
+        }
     }
 }
 
@@ -298,6 +323,22 @@ pub fn use_name(net: &str, e: usize, edge: &Edge) -> String {
     format!("use_{}_{}_{}_{}", net, e, node_name(edge.a.0, edge.a.1, edge.a.2), node_name(edge.b.0, edge.b.1, edge.b.2))
 }
 
+pub fn dir_name(net: &str, e: usize) -> String {
+    format!("dir_{}_{}", net, e)
+}
+
+pub fn flow_name(net: &str, e: usize, dir: usize) -> String {
+    format!("flow_{}_{}_{}", net, e, dir)
+}
+
+pub fn inject_name(net: &str, x: usize, r: usize) -> String {
+    format!("inject_{}_x{}_r{}", net, x, r)
+}
+
+pub fn take_name(net: &str, sink: &str, x: usize, r: usize) -> String {
+    format!("take_{}_{}_x{}_r{}", net, sink, x, r)
+}
+
 pub fn contact_name(net: &str, terminal: &str, r: usize) -> String {
     format!("contact_{}_{}_r{}", net, terminal, r)
 }
@@ -333,6 +374,16 @@ pub fn node_columns(name: &str) -> Vec<usize> {
     out
 }
 
+/// The signal net a routing variable belongs to, as the name functions of this module spell it.
+pub fn net_of(name: &str, nets: &[String]) -> Option<usize> {
+    const PREFIXES: [&str; 10] = ["use_", "dir_", "flow_", "contact_", "inject_", "take_", "access0_", "access1_", "run0_", "run1_"];
+    nets.iter().position(|net| {
+        !Problem::is_supply(net)
+            && ((name.starts_with("occ_") && name.ends_with(&format!("_{}", net)))
+                || PREFIXES.iter().any(|p| name.strip_prefix(p).and_then(|rest| rest.strip_prefix(net.as_str())).is_some_and(|rest| rest.starts_with('_'))))
+    })
+}
+
 pub fn run_name(a: usize, net: &str, x: usize, r: usize, up: bool) -> String {
     format!("run{}_{}_{}_{}", a, net, node_name(NodeLayer::Metal1, x, r), if up { "up" } else { "down" })
 }
@@ -347,7 +398,14 @@ pub fn node_name(layer: NodeLayer, x: usize, r: usize) -> String {
 }
 
 /// Write the routing model of a placed cell.
-pub fn model(problem: &Problem, grid: &Grid, fp: &Footprints, spaces: (i64, i64, i64), m2_bound: usize) -> Result<(Model, Vec<String>)> {
+pub fn model(
+    problem: &Problem,
+    grid: &Grid,
+    fp: &Footprints,
+    spaces: (i64, i64, i64),
+    m2_bound: usize,
+    margin: Option<usize>,
+) -> Result<(Model, Vec<String>)> {
     let (m1_space, m2_space, via_space) = spaces;
     let signal: BTreeSet<String> = grid.terminals.iter().map(|t| t.net.clone()).filter(|n| !Problem::is_supply(n)).collect();
     let mut nets: Vec<String> = signal.into_iter().collect();
@@ -357,6 +415,9 @@ pub fn model(problem: &Problem, grid: &Grid, fp: &Footprints, spaces: (i64, i64,
     let nx = grid.xs.len();
     let nr = grid.rows.len();
     let is_track: BTreeSet<usize> = grid.tracks.iter().copied().collect();
+    let ports: BTreeSet<&String> = problem.ports.iter().filter(|p| !Problem::is_supply(p)).collect();
+    let windows: Vec<(usize, usize)> = nets.iter().map(|net| grid.window(net, margin, ports.contains(net))).collect();
+    let inside = |n: usize, x: usize| x >= windows[n].0 && x <= windows[n].1;
     let fixed: BTreeMap<(usize, usize), usize> = grid
         .fixed
         .iter()
@@ -369,7 +430,7 @@ pub fn model(problem: &Problem, grid: &Grid, fp: &Footprints, spaces: (i64, i64,
             let mut one = Vec::new();
             for (n, net) in nets.iter().enumerate() {
                 let supply = Problem::is_supply(net);
-                if supply && fixed.get(&(x, r)) != Some(&n) {
+                if (supply && fixed.get(&(x, r)) != Some(&n)) || (!supply && !inside(n, x)) {
                     continue;
                 }
                 let v = b.m.bin(&occ_name(NodeLayer::Metal1, x, r, net));
@@ -382,7 +443,7 @@ pub fn model(problem: &Problem, grid: &Grid, fp: &Footprints, spaces: (i64, i64,
             b.m.row(&format!("one_net_{}", node_name(NodeLayer::Metal1, x, r)), &one, Sense::Le, 1);
             if is_track.contains(&x) {
                 let mut one = Vec::new();
-                for (n, net) in nets.iter().enumerate().filter(|(_, net)| !Problem::is_supply(net)) {
+                for (n, net) in nets.iter().enumerate().filter(|&(n, net)| !Problem::is_supply(net) && inside(n, x)) {
                     let v = b.m.bin(&occ_name(NodeLayer::Metal2, x, r, net));
                     b.occ.insert((NodeLayer::Metal2, x, r, n), v);
                     one.push((1, v));
@@ -394,8 +455,7 @@ pub fn model(problem: &Problem, grid: &Grid, fp: &Footprints, spaces: (i64, i64,
 
     let edges = grid_edges(grid);
 
-    // per net: edge use, flows from the first terminal to every other and to two access points
-    let ports: BTreeSet<&String> = problem.ports.iter().filter(|p| !Problem::is_supply(p)).collect();
+    // per net: edge use, one flow from the first terminal to every other and to two access points
     let mut via_use: BTreeMap<(usize, usize), Vec<(i64, usize)>> = BTreeMap::new();
     let mut pad_use: BTreeMap<(usize, usize), Vec<(usize, usize)>> = BTreeMap::new(); // node -> (net, var)
     let mut via_pad_use: BTreeMap<(usize, usize), Vec<(usize, usize)>> = BTreeMap::new();
@@ -512,64 +572,50 @@ pub fn model(problem: &Problem, grid: &Grid, fp: &Footprints, spaces: (i64, i64,
             }
         }
 
-        // commodities: terminal 0 to each other terminal and to each access point
-        let mut sinks: Vec<(String, Vec<(usize, usize, usize)>)> = Vec::new();
+        // one flow: the first terminal sends a unit to every other terminal and access point
+        let sinks = term_contacts.len() as i64 - 1 + access.len() as i64;
+        let mut balance: BTreeMap<(NodeLayer, usize, usize), Vec<(i64, usize)>> = BTreeMap::new();
+        for (e, edge) in edges.iter().enumerate() {
+            let Some(u) = use_var[e] else { continue };
+            // an edge carries the flow one way only, so no metal hangs off the paths
+            let d = b.m.bin(&dir_name(net, e));
+            let f0 = b.m.var(&flow_name(net, e, 0), 0, sinks);
+            let f1 = b.m.var(&flow_name(net, e, 1), 0, sinks);
+            b.m.row(&format!("dir_on_use_{}_{}", net, e), &[(1, d), (-1, u)], Sense::Le, 0);
+            b.m.row(&format!("flow_forward_{}_{}", net, e), &[(1, f0), (-sinks, d)], Sense::Le, 0);
+            b.m.row(&format!("flow_back_{}_{}", net, e), &[(1, f1), (sinks, d), (-sinks, u)], Sense::Le, 0);
+            b.m.row(&format!("use_carries_flow_{}_{}", net, e), &[(1, u), (-1, f0), (-1, f1)], Sense::Le, 0);
+            balance.entry(edge.a).or_default().extend([(1, f0), (-1, f1)]);
+            balance.entry(edge.b).or_default().extend([(-1, f0), (1, f1)]);
+        }
+        let mut injected = Vec::new();
+        for &(p, c) in &term_contacts[0] {
+            let (x, r) = (p / 1000, p % 1000);
+            let s = b.m.var(&inject_name(net, x, r), 0, sinks);
+            b.m.row(&format!("inject_on_contact_{}_x{}_r{}", net, x, r), &[(1, s), (-sinks, c)], Sense::Le, 0);
+            balance.entry((NodeLayer::Metal1, x, r)).or_default().push((-1, s));
+            injected.push((1, s));
+        }
+        b.m.row(&format!("inject_all_{}", net), &injected, Sense::Eq, sinks);
         for (ti, cands) in term_contacts.iter().enumerate().skip(1) {
-            sinks.push((format!("t{}", ti), cands.iter().map(|&(p, c)| (p / 1000, p % 1000, c)).collect()));
-        }
-        for (a, list) in access.iter().enumerate() {
-            sinks.push((format!("a{}", a), list.clone()));
-        }
-        let source: Vec<(usize, usize, usize)> = term_contacts[0].iter().map(|&(p, c)| (p / 1000, p % 1000, c)).collect();
-        let mut carried: Vec<Vec<(i64, usize)>> = vec![Vec::new(); edges.len()];
-        for (cname, sink) in &sinks {
-            // flow variables on both directions of every used edge
-            let mut balance: BTreeMap<(NodeLayer, usize, usize), Vec<(i64, usize)>> = BTreeMap::new();
-            let mut inflow: BTreeMap<(NodeLayer, usize, usize), Vec<(i64, usize)>> = BTreeMap::new();
-            for (e, edge) in edges.iter().enumerate() {
-                let Some(u) = use_var[e] else { continue };
-                for dir in 0..2 {
-                    let f = b.m.bin(&format!("flow_{}_{}_{}_{}", net, cname, e, dir));
-                    b.m.row(&format!("flow_on_use_{}_{}_{}_{}", net, cname, e, dir), &[(1, f), (-1, u)], Sense::Le, 0);
-                    let (from, to) = if dir == 0 { (edge.a, edge.b) } else { (edge.b, edge.a) };
-                    balance.entry(from).or_default().push((1, f));
-                    balance.entry(to).or_default().push((-1, f));
-                    inflow.entry(to).or_default().push((1, f));
-                    carried[e].push((-1, f));
-                }
-            }
-            // the source terminal injects through its chosen contact, the sink takes out
-            let mut injected = Vec::new();
-            for &(x, r, c) in &source {
-                let s = b.m.bin(&format!("inject_{}_{}_x{}_r{}", net, cname, x, r));
-                b.m.row(&format!("inject_on_contact_{}_{}_x{}_r{}", net, cname, x, r), &[(1, s), (-1, c)], Sense::Le, 0);
-                balance.entry((NodeLayer::Metal1, x, r)).or_default().push((-1, s));
-                injected.push((1, s));
-            }
-            b.m.row(&format!("inject_one_{}_{}", net, cname), &injected, Sense::Eq, 1);
             let mut taken = Vec::new();
-            for &(x, r, c) in sink {
-                let s = b.m.bin(&format!("take_{}_{}_x{}_r{}", net, cname, x, r));
-                b.m.row(&format!("take_on_contact_{}_{}_x{}_r{}", net, cname, x, r), &[(1, s), (-1, c)], Sense::Le, 0);
+            for &(p, c) in cands {
+                let (x, r) = (p / 1000, p % 1000);
+                let s = b.m.bin(&take_name(net, &format!("t{}", ti), x, r));
+                b.m.row(&format!("take_on_contact_{}_t{}_x{}_r{}", net, ti, x, r), &[(1, s), (-1, c)], Sense::Le, 0);
                 balance.entry((NodeLayer::Metal1, x, r)).or_default().push((1, s));
                 taken.push((1, s));
             }
-            b.m.row(&format!("take_one_{}_{}", net, cname), &taken, Sense::Eq, 1);
-            for ((layer, x, r), terms) in balance {
-                b.m.row(&format!("conserve_{}_{}_{}", net, cname, node_name(layer, x, r)), &terms, Sense::Eq, 0);
-            }
-            // each commodity enters a node once, so no loop hangs on its path
-            for ((layer, x, r), terms) in inflow {
-                b.m.row(&format!("simple_path_{}_{}_{}", net, cname, node_name(layer, x, r)), &terms, Sense::Le, 1);
+            b.m.row(&format!("take_one_{}_t{}", net, ti), &taken, Sense::Eq, 1);
+        }
+        // an access point takes its unit where it stands
+        for list in &access {
+            for &(x, r, v) in list {
+                balance.entry((NodeLayer::Metal1, x, r)).or_default().push((1, v));
             }
         }
-        // metal is drawn only where some commodity flows
-        for (e, terms) in carried.into_iter().enumerate() {
-            if let Some(u) = use_var[e] {
-                let mut t = terms;
-                t.push((1, u));
-                b.m.row(&format!("use_carries_flow_{}_{}", net, e), &t, Sense::Le, 0);
-            }
+        for ((layer, x, r), terms) in balance {
+            b.m.row(&format!("conserve_{}_{}", net, node_name(layer, x, r)), &terms, Sense::Eq, 0);
         }
     }
 
@@ -918,8 +964,8 @@ mod tests {
         let fp = Footprints::new(&stack, &rules).unwrap();
         let grid = Grid::new(&problem, &stack, &placement, 480, 0).unwrap();
         let spaces = (180, 210, 220);
-        let (m, nets) = model(&problem, &grid, &fp, spaces, 4).unwrap();
-        let hint = crate::hint::hint(&problem, &grid, &fp, spaces, 4, &m, &nets).expect("an inverter routes");
+        let (m, nets) = model(&problem, &grid, &fp, spaces, 4, Some(1)).unwrap();
+        let hint = crate::hint::hint(&problem, &grid, &fp, spaces, 4, Some(1), &m, &nets).expect("an inverter routes");
         assert_eq!(hint.congested, 0);
         let values = hint.values;
         assert_eq!(m.violations(&values), Vec::<String>::new());
@@ -935,8 +981,8 @@ mod tests {
         let (rules, _) = crate::stack::tests::kit();
         let fp = Footprints::new(&stack, &rules).unwrap();
         let grid = Grid::new(&problem, &stack, &placement, 480, 0).unwrap();
-        let (m, nets) = model(&problem, &grid, &fp, (180, 210, 220), 4).unwrap();
-        let values = crate::hint::hint(&problem, &grid, &fp, (180, 210, 220), 4, &m, &nets).expect("an inverter routes").values;
+        let (m, nets) = model(&problem, &grid, &fp, (180, 210, 220), 4, Some(1)).unwrap();
+        let values = crate::hint::hint(&problem, &grid, &fp, (180, 210, 220), 4, Some(1), &m, &nets).expect("an inverter routes").values;
         let routing = decode(&grid, &m, &nets, &values).unwrap();
         for (net, route) in &routing.nets {
             for &(x, r) in &route.m1_nodes {
@@ -952,8 +998,8 @@ mod tests {
         let (rules, _) = crate::stack::tests::kit();
         let fp = Footprints::new(&stack, &rules).unwrap();
         let grid = Grid::new(&problem, &stack, &placement, 480, 0).unwrap();
-        let (m, nets) = model(&problem, &grid, &fp, (180, 210, 220), bound).unwrap();
-        let hint = crate::hint::hint(&problem, &grid, &fp, (180, 210, 220), bound, &m, &nets).unwrap();
+        let (m, nets) = model(&problem, &grid, &fp, (180, 210, 220), bound, Some(1)).unwrap();
+        let hint = crate::hint::hint(&problem, &grid, &fp, (180, 210, 220), bound, Some(1), &m, &nets).unwrap();
         assert_eq!(hint.congested, 0);
         (m, hint.values, grid)
     }
@@ -996,6 +1042,79 @@ mod tests {
         let mut v = values.clone();
         v.insert(use_name("A", e, edge), 1);
         assert!(m.violations(&v).contains(&"m2_horizontal_bound".to_string()));
+    }
+
+    #[test]
+    fn spur_off_a_path_breaks_the_flow_rows() {
+        let (m, values, grid) = inverter_model(4);
+        // an edge of A's that its routing leaves unused, one end on A's metal
+        let edges = grid_edges(&grid);
+        let on = |name: String| values.get(&name) == Some(&1);
+        let (e, edge) = edges
+            .iter()
+            .enumerate()
+            .find(|(e, edge)| {
+                m.get(&use_name("A", *e, edge)).is_some()
+                    && !on(use_name("A", *e, edge))
+                    && on(occ_name(edge.a.0, edge.a.1, edge.a.2, "A"))
+                    && m.get(&occ_name(edge.b.0, edge.b.1, edge.b.2, "A")).is_some()
+            })
+            .expect("an unused edge beside A");
+        for dir in [0, 1] {
+            // a dead end: one unit out along the edge and back, so every node still balances
+            let mut v = values.clone();
+            v.insert(use_name("A", e, edge), 1);
+            v.insert(occ_name(edge.b.0, edge.b.1, edge.b.2, "A"), 1);
+            v.insert(dir_name("A", e), dir);
+            v.insert(flow_name("A", e, 0), 1);
+            v.insert(flow_name("A", e, 1), 1);
+            let broken = m.violations(&v);
+            assert!(broken.iter().any(|r| r.starts_with("flow_forward_A") || r.starts_with("flow_back_A")), "{:?}", broken);
+            assert!(!broken.iter().any(|r| r.starts_with("conserve_")), "{:?}", broken);
+        }
+    }
+
+    #[test]
+    fn decode_drops_metal_joined_to_no_terminal() {
+        let (m, mut values, grid) = inverter_model(4);
+        // a loop of A's metal with flow round it, apart from A's routing
+        let edges = grid_edges(&grid);
+        let free = |x: usize, r: usize| !values.iter().any(|(k, &v)| v == 1 && k.starts_with("occ_") && k.contains(&format!("_{}_", node_name(NodeLayer::Metal1, x, r))));
+        let nx = grid.xs.len();
+        let (x, r) = (0..nx - 1)
+            .flat_map(|x| (0..grid.rows.len() - 1).map(move |r| (x, r)))
+            .find(|&(x, r)| free(x, r) && free(x + 1, r) && free(x, r + 1) && free(x + 1, r + 1) && m.get(&occ_name(NodeLayer::Metal1, x, r, "A")).is_some())
+            .expect("a free square");
+        let square = [(x, r), (x + 1, r), (x + 1, r + 1), (x, r + 1)];
+        for i in 0..4 {
+            let (a, b) = (square[i], square[(i + 1) % 4]);
+            values.insert(occ_name(NodeLayer::Metal1, a.0, a.1, "A"), 1);
+            let (e, edge) = edges
+                .iter()
+                .enumerate()
+                .find(|(_, ed)| ed.kind == EdgeKind::Metal1 && ((ed.a.1, ed.a.2, ed.b.1, ed.b.2) == (a.0, a.1, b.0, b.1) || (ed.a.1, ed.a.2, ed.b.1, ed.b.2) == (b.0, b.1, a.0, a.1)))
+                .unwrap();
+            values.insert(use_name("A", e, edge), 1);
+        }
+        let nets: Vec<String> = ["A", "Y", "VSS", "VDD"].iter().map(|s| s.to_string()).collect();
+        let routing = decode(&grid, &m, &nets, &values).unwrap();
+        for (a, _) in &routing.nets["A"].m1_edges {
+            assert!(!square.contains(a), "loop metal at {:?} kept", a);
+        }
+    }
+
+    #[test]
+    fn net_of_metal_names() {
+        let nets: Vec<String> = ["n001_A", "n011_A_N", "n002_A_N2", "VSS"].iter().map(|s| s.to_string()).collect();
+        assert_eq!(net_of(&occ_name(NodeLayer::Metal1, 3, 2, "n011_A_N"), &nets), Some(1));
+        assert_eq!(net_of(&occ_name(NodeLayer::Metal2, 3, 2, "n001_A"), &nets), Some(0));
+        assert_eq!(net_of("use_n011_A_N_12_m1_x7_r2_m2_x9_r2", &nets), Some(1));
+        assert_eq!(net_of("use_n002_A_N2_4_m1_x1_r2_m1_x2_r2", &nets), Some(2));
+        assert_eq!(net_of("contact_n001_A_gate_k1_r2", &nets), Some(0));
+        assert_eq!(net_of(&access_name(1, "n011_A_N", 4, 2), &nets), Some(1));
+        assert_eq!(net_of(&flow_name("n002_A_N2", 7, 1), &nets), Some(2));
+        assert_eq!(net_of("spacing_row_name", &nets), None);
+        assert_eq!(net_of(&occ_name(NodeLayer::Metal1, 3, 0, "VSS"), &nets), None);
     }
 
     #[test]

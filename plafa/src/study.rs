@@ -27,9 +27,22 @@ pub struct Case {
     pub solver_sites: i64,
     pub exhaustive_sites: i64,
     pub exhaustive_width: i64,
+    /// the diffusion-run floor of the placement model, raw width in nm
+    pub floor_width: i64,
 }
 
 impl Case {
+    /// The floor is a valid row only if no exhaustive placement is narrower.
+    pub fn check_floor(&self) -> Result<()> {
+        if self.floor_width > self.exhaustive_width {
+            return Err(Error::new(format!(
+                "{}: diffusion-run floor {} nm is above the exhaustive width {} nm",
+                self.name, self.floor_width, self.exhaustive_width
+            )));
+        }
+        Ok(())
+    }
+
     pub fn hit(&self) -> bool {
         self.solver_sites == self.exhaustive_sites
     }
@@ -49,7 +62,7 @@ pub fn run_case(problem: &Problem, stack: &Stack, runner: &Runner, work: &Path, 
     };
     let placement = place::decode(problem, stack, &model, &solution.values)?;
     let (best, search) = least_width(problem, stack)?;
-    Ok(Case {
+    let case = Case {
         name: problem.cell.clone(),
         source: source.to_string(),
         nmos: problem.devices.iter().filter(|d| !d.pmos).count(),
@@ -58,7 +71,10 @@ pub fn run_case(problem: &Problem, stack: &Stack, runner: &Runner, work: &Path, 
         solver_sites: placement.sites,
         exhaustive_sites: best.sites,
         exhaustive_width: best.width,
-    })
+        floor_width: place::floor_width(problem, stack),
+    };
+    case.check_floor()?;
+    Ok(case)
 }
 
 /// Rows of the pending list that the study owns.
@@ -98,7 +114,9 @@ pub fn report(cases: &[Case], run: &str) -> String {
         out,
         "Each case was placed by the placement model, solved by CP-SAT, and by an exhaustive\n\
          search over device order, flips and pairing under the same gap function and crossing\n\
-         bound. Widths are in 0.48 um sites. {}\n",
+         bound. Widths are in 0.48 um sites. The floor is the model's diffusion-run row, the\n\
+         least raw width either strip allows; the study fails if it is above the exhaustive\n\
+         width. {}\n",
         run
     )
     .unwrap();
@@ -117,16 +135,17 @@ pub fn report(cases: &[Case], run: &str) -> String {
     writeln!(out, "2. Cases\n--------\n").unwrap();
     writeln!(out, "The table below lists every case with both widths.\n").unwrap();
     writeln!(out, ".. list-table::\n   :header-rows: 1\n").unwrap();
-    writeln!(out, "   * - Case\n     - Source\n     - NMOS\n     - PMOS\n     - Search\n     - Solver\n     - Exhaustive\n     - Result").unwrap();
+    writeln!(out, "   * - Case\n     - Source\n     - NMOS\n     - PMOS\n     - Search\n     - Floor (nm)\n     - Solver\n     - Exhaustive\n     - Result").unwrap();
     for c in cases {
         writeln!(
             out,
-            "   * - {}\n     - {}\n     - {}\n     - {}\n     - {}\n     - {}\n     - {}\n     - {}",
+            "   * - {}\n     - {}\n     - {}\n     - {}\n     - {}\n     - {}\n     - {}\n     - {}\n     - {}",
             c.name,
             c.source,
             c.nmos,
             c.pmos,
             c.search,
+            c.floor_width,
             c.solver_sites,
             c.exhaustive_sites,
             if c.hit() { "equal" } else { "miss" }
@@ -244,7 +263,20 @@ mod tests {
             solver_sites: solver,
             exhaustive_sites: exhaustive,
             exhaustive_width: exhaustive * 480,
+            floor_width: 0,
         }
+    }
+
+    #[test]
+    fn floor_above_the_exhaustive_width_fails() {
+        let mut c = case("F", 5, 5);
+        c.exhaustive_width = 2000;
+        c.floor_width = 2000;
+        assert!(c.check_floor().is_ok());
+        c.floor_width = 2001;
+        assert!(c.check_floor().unwrap_err().message.contains("above the exhaustive width"));
+        c.floor_width = 1999;
+        assert!(c.check_floor().is_ok());
     }
 
     #[test]

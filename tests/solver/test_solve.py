@@ -59,6 +59,15 @@ def test_place_needs_optimum(tmp_path):
     assert values["status"] == "FEASIBLE"
 
 
+def test_arrange_takes_the_best_found(tmp_path):
+    # an arrangement keeps the best placement found within its limit, proved or not
+    result, values = solve(tmp_path, "split_slack.lp", kind="arrange", limit="tiny")
+    assert result.returncode == 0, result.stderr
+    assert values["status"] == "FEASIBLE"
+    message = failure(*solve(tmp_path, "infeasible.lp", kind="arrange"), 2)
+    assert "status=INFEASIBLE" in message
+
+
 def test_garbled_fails(tmp_path):
     message = failure(*solve(tmp_path, "garbled.lp"), 4)
     assert "garbled.lp" in message

@@ -1,0 +1,105 @@
+.. ============================================================================
+.. full_adders.rst  --  where FA_MIR_X1 and FA_SRPL_X1 stand
+.. ============================================================================
+
+Full adders
+===========
+
+FA_MIR_X1 and FA_SRPL_X1 place, and their widths are proved under the
+placement model, but neither routes yet, so neither has a layout, LEF,
+extracted netlist, Liberty or Verilog, and neither is in ``make cells`` or in
+``signoff/core.toml``. The figures below come from development runs of
+``plafa build`` on the working tree of issue 10 (commit ``af7f036`` and its
+uncommitted changes), with the placement and routing code as committed; the
+runs differ only in the description values named in each table. Effort is
+CP-SAT deterministic time on one worker, in units.
+
+1. Placement
+------------
+
+Both placement models prove their width with the width as the only
+objective. The table below gives the proofs against the kit chain that the
+architecture compares them with (sg13g2_xor2_1, sg13g2_xor2_1 and
+sg13g2_mux2_1, 26 sites and 47.2 um2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Placement model (variables / rows)
+     - Width proved (sites)
+     - Area at that width (um2)
+     - Proof effort (units)
+     - Largest crossing / Metal1 rows
+   * - FA_MIR_X1
+     - 3632 / 16124
+     - 17
+     - 30.84
+     - 20.9
+     - 6 / 6
+   * - FA_SRPL_X1
+     - 2916 / 13788
+     - 19
+     - 34.47
+     - 49.9
+     - 6 / 6
+
+Three rows were measured on the same LP files and left out, because they
+slowed the proofs: the row tying the summed spans to the rows times the
+columns (FA_MIR_X1 31.5 units with it, 10.7 without; FA_SRPL_X1 72.5 and
+54.4), and a row that let a diffusion break take its strip's contact row
+(FA_SRPL_X1 did not close within 12 minutes). These measurements were made
+before an error in the crossing count of shared inner nodes was mended, and
+the proofs above after it. The width is the least under the crossing bound,
+not the least routable width (``todo:plafa:crossing_bound_valid``).
+
+2. Routing
+----------
+
+The table below gives the routing attempts with the committed code. The
+arrangement limit is 20 units unless named; the router is the committed
+negotiated-congestion router with 16 seeds of 400 iterations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and setting
+     - Routing model (variables / rows)
+     - Router, nodes left
+     - CP-SAT from the router's hint
+   * - FA_MIR_X1, Metal2 bound 40, windows of 3 columns
+     - 31718 / 220837
+     - 2 (cob's via pad against CO's wire at the output inverter)
+     - repair stages infeasible in 0.01, 5.1 and 2.8 units; in an earlier
+       run on the same placement, before the last router change, the
+       windowed model reached its 300-unit limit from a hint that broke one
+       row
+   * - FA_MIR_X1, the same with an arrangement limit of 80
+     - 32518 / 237885
+     - 2 (cob's gate pad against CO's wire beside it)
+     - first repair stage infeasible in 0.01 units; stopped
+   * - FA_MIR_X1, a floor of 18 sites
+     - 34535 / 252613
+     - 8
+     - not finished
+   * - FA_SRPL_X1, Metal2 bound 40, windows of 3 columns
+     - 39110 / 465690
+     - 15
+     - repair stages infeasible or at their 100-unit limits
+   * - FA_SRPL_X1, a floor of 20 sites
+     - 36477 / 396491
+     - 9
+     - repair stages infeasible in 0.02, 12.9 and 5.7 units; not finished
+
+Before the arrangement counted columns, FA_MIR_X1 with a Metal2 bound of 16
+and windows of 2 columns (27190 variables, 169190 rows) left 6 nodes and its
+repair reached its limit, and FA_SRPL_X1 (33134 variables, 345790 rows) left
+18. The conflicts that remain are of two kinds. In FA_MIR_X1 the output
+inverters stand at the cell's end, where the drain wire of an inverter cannot
+pass its own gate pad on the pad row and no Metal2 track is left beyond the
+edge keep-out. In FA_SRPL_X1 the NMOS pass network has its contacts on row 0
+only and its gate pads on rows 2 and 4, so most nets must climb to Metal2,
+while its nine pins need eighteen access points with runs on eighteen tracks.
+A poly pad beside a narrow diffusion (``todo:plafa:pad_beside_diffusion``)
+and a wider cell that keeps its columns paired are the next steps; both
+adders stay pending rows (``todo:cell:FA_MIR_X1``, ``todo:cell:FA_SRPL_X1``).

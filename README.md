@@ -23,31 +23,40 @@ model: devices go into gate columns, a PMOS and an NMOS of one gate net may
 share a gate line, and neighbours share diffusion only where their facing
 terminals carry one net. The gap between two columns comes from one gap
 function of the rule values, poly-contact pad rows included. The objective is
-the width in sites, then net span, then a tie-break by device index, with the
-mirror image cut away. A cell's description may set a least width in sites
-where narrower placements found no routing within the limits; the build log
-says that such a floor is not a proof. Routing is a feasibility model
-on a grid graph of Metal1 rows, Metal2 tracks, contacts and Via1, one flow a
-terminal pair for every net, with spacing kept as exclusions between drawn
-footprints. Every signal pin has access points on two Metal2 tracks. An
-access point is a Via1 of the pin's net that is not drawn: its Metal1 pad, its
-Metal2 pad and a 0.6 um Metal2 run along the track keep the exclusions of
-drawn metal against every other net, so that the block router can drop a via
-and leave it. Horizontal Metal2 is bounded by a count in the cell's
-description, because each horizontal segment takes every track it crosses.
-No signal metal comes near the cell's side edges. Both models are written as
-LP files and solved by CP-SAT through `solver/solve.py`, which accepts only a
-proved optimum of a placement model and a satisfying assignment of a routing
-model, within a limit of deterministic work from `solver/limits.toml`.
-Before the routing model is solved, a negotiated-congestion router searches
-the same grid with a fixed list of seeds. A legal routing it finds is handed
-to CP-SAT as a hint. Where it finds none, its least congested routing is
-repaired: the model is solved with the metal outside a few grid columns
-around each conflict held where the router put it, in up to three widening
-windows, and only then is the whole model solved. A window that holds nothing
-is the whole model and is not solved twice. The model's assignment is always
-the route. A placement proved unroutable over the whole grid is cut away with
-its flip twins at its width and below, so that the same arrangement is tried
+the width in sites alone, which CP-SAT proves; each strip's rows bound its
+shared joints by its least number of diffusion runs and the width those runs
+allow, and a crossing bound keeps the nets across each column boundary within
+the Metal1 rows left there. An arrangement model then holds that width and
+picks, within its limit, the placement whose most crowded boundary holds the
+fewest nets, then the fewest columns, the fewest crossings and the least
+pitches, with the mirror image cut away. A cell's description may set a least
+width in sites where narrower placements found no routing within the limits;
+the build log says that such a floor is not a proof. Routing is a feasibility
+model on a grid graph of Metal1 rows, Metal2 tracks, contacts and Via1: each
+net is one flow from its first terminal to its other terminals and access
+points, over a window of the grid around its terminals widened by the
+description's `route_window` gate columns, with spacing kept as exclusions
+between drawn footprints. Every signal pin has access points on two Metal2
+tracks. An access point is a Via1 of the pin's net that is not drawn: its
+Metal1 pad, its Metal2 pad and a 0.6 um Metal2 run along the track keep the
+exclusions of drawn metal against every other net, so that the block router
+can drop a via and leave it. Horizontal Metal2 is bounded by a count in the
+cell's description, because each horizontal segment takes every track it
+crosses. No signal metal comes near the cell's side edges. The models are
+written as LP files and solved by CP-SAT through `solver/solve.py`, which
+accepts only a proved optimum of a placement model, the best arrangement found
+and a satisfying assignment of a routing model, within a limit of deterministic
+work from `solver/limits.toml`. Before the routing model is solved, a
+negotiated-congestion router searches the same windows with a fixed list of
+seeds. A legal routing it finds is handed to CP-SAT as a hint. Where it finds
+none, its least congested routing is repaired in stages: the nets in conflict
+are freed, then also those with metal near a conflict, then all metal within
+six grid columns of one, each time with the rest held where the router put it,
+and only then is the windowed model solved. A windowed model with no answer
+proves nothing and is solved again over the whole grid. The model's assignment
+is always the route. A placement proved unroutable over the whole grid is cut
+away with its flip twins and its mirror image at its width and below, so that
+the same arrangement is tried
 again wider, and placement is solved again, up to a retry count set for each
 cell.
 
@@ -108,7 +117,12 @@ Verilog into `views/`, which signoff's rebuilt check holds equal to the ones
 that CI builds. `make cell CELL=NAME` rebuilds one cell, and `make template` measures the row
 template again from the kit. `make study` holds the placement model to an
 exhaustive search on the generated cases in `tests/cases/placement` and on
-every library cell, and writes its report to `doc/reports`. The environment must give `PDK_ROOT` (the kit is
+every library cell, and writes its report to `doc/reports`. `make cells` keeps
+each build's log in `build/logs` and writes `build/reports/generation.rst`, the
+model sizes, efforts against `solver/limits.toml` and routing figures of every
+cell; `doc/reports/generation.rst` is a copy from a named run. The full adders
+FA_MIR_X1 and FA_SRPL_X1 place but do not route yet, and are not built by
+`make` (`doc/reports/full_adders.rst`). The environment must give `PDK_ROOT` (the kit is
 `$PDK_ROOT/ihp-sg13g2`) and `PYTHON_EXE` (a Python with KLayout's module).
 
 ## 3. Sign-off
