@@ -183,6 +183,16 @@ def point_results(values, arc, tag, slew_index, load_index, vdd):
     return result
 
 
+def switching_outputs(cell, arc, state):
+    """Outputs that change when the related pin and its partners switch in this side state."""
+    low = dict(state, **{arc.related: 0}, **{p: int(inv) for p, inv in arc.partners.items()})
+    high = dict(state, **{arc.related: 1}, **{p: int(not inv) for p, inv in arc.partners.items()})
+    count = sum(cellfunc.evaluate(tree, low) != cellfunc.evaluate(tree, high) for tree in cell.functions.values())
+    if count == 0:
+        raise CharError(f"{cell.name}: no output switches for arc {arc.key} in state {state_name(state)}")
+    return count
+
+
 def transient(stop_ns):
     return f".tran {spice.STEP_CEILING_NS:g}n {stop_ns:.6g}n"
 
@@ -261,9 +271,13 @@ class Job:
             parts.append((edges, tags))
         values = self.deck(f"arc_{arc.key}", lines, expected, START_NS + 2 * WINDOW_NS)
         tables = {}
-        for edges, tags in parts:
+        for (edges, tags), (_, state) in zip(parts, groups):
+            # the supplies feed every output that switches; each takes its share of the energy
+            share = 1.0 / switching_outputs(self.cell, arc, state)
             for tag, slew_index, load_index in tags:
                 result = point_results(values, arc, tag, slew_index, load_index, vdd)
+                for edge in ("rise", "fall"):
+                    result[edge]["energy"] *= share
                 for edge in ("rise", "fall"):
                     if edges not in ("both", edge):
                         continue

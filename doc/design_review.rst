@@ -704,3 +704,56 @@ findings of both reviews are listed in the table below, the first review's as
      - The proved placement is kept when the arrangement finds nothing.
        The router's dropped state is not kept.
      - The build log; not covered by a test.
+
+A third fresh reviewer read one more change before it was committed: a
+description value ``widen`` that draws a proved placement, its arrangement
+kept, some sites wider, so that FA_MIR_X1's output inverters have room at the
+cell's end. Its findings are rows 20 to 25 of the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 20
+     - The retry cut of a widened placement was made at the drawn width, so
+       it also removed the arrangement one proved site wider, never routed.
+     - medium
+     - The cut is taken before the placement is widened, at the proved
+       width.
+     - ``place::tests::retry_cut_holds_at_its_width_only`` covers the cut's
+       width; no test builds a widened cell that fails to route.
+   * - 21
+     - A widened cell was reported at its drawn width as if it were proved.
+     - high
+     - Every attempt prints the proved and the drawn width, the generation
+       report gives both, and its tool fails on a log without that line.
+     - ``tests/tools/test_generation_report.py`` (``no_width.log``).
+   * - 22
+     - With a floor and ``widen`` together the floor message was lost and
+       the log called a width set by the floor proved.
+     - medium
+     - A description may set one of the two, not both.
+     - The build refuses it; no test.
+   * - 23
+     - One extra site shifts every column by 240 nm, half a Metal2 pitch, so
+       FA_MIR_X1 routing at 18 sites does not show that the room at its end
+       made the difference.
+     - medium
+     - None; the documents say that the cause is not shown. Two extra sites
+       (480 nm, tracks aligned as at 17) also routed, in a development run.
+     - ``doc/reports/full_adders.rst``.
+   * - 24
+     - ``place::widen`` repeats the centring of the decoder.
+     - low
+     - None.
+     - ``place::tests::widened_arrangement_stays_centred``.
+   * - 25
+     - A ``widen`` below one was ignored.
+     - low
+     - The build refuses it.
+     - No test.

@@ -39,6 +39,8 @@ PLAFA_LINE = re.compile(r"(\S+): (.*)")
 PLAFA_FORMS = [
     ("placement", re.compile(r"placement model "), [
         re.compile(r"placement model (\d+) variables, (\d+) rows \(attempt (\d+)\)")]),
+    ("width", re.compile(r"width from the placement model "), [
+        re.compile(r"width from the placement model (\d+) sites, drawn (\d+) sites")]),
     ("crossings", re.compile(r"crossings:"), [
         re.compile(r"crossings: largest (\d+) nets and supply straps at boundary (\d+) "
                    r"against (\d+) Metal1 rows")]),
@@ -123,6 +125,7 @@ class Attempt:
     variables: int
     rows: int
     crossings: tuple | None = None
+    width: tuple | None = None
     place_solves: list = field(default_factory=list)
     arrange_solves: list = field(default_factory=list)
     models: list = field(default_factory=list)
@@ -235,6 +238,11 @@ class LogReader:
             if attempt:
                 self.close(attempt)
             log.attempts.append(Attempt(count, line, int(values[0]), int(values[1])))
+
+        elif form == "width":
+            if attempt.width:
+                raise self.fail(line, f"second width line in attempt {attempt.number}")
+            attempt.width = (int(values[0]), int(values[1]))
 
         elif form == "crossings":
             if attempt.crossings:
@@ -353,6 +361,8 @@ class LogReader:
 
     def close(self, attempt):
         self.close_model(attempt)
+        if attempt.width is None:
+            raise self.fail(attempt.line, f"attempt {attempt.number} has no width line")
         if attempt.crossings is None:
             raise self.fail(attempt.line, f"attempt {attempt.number} has no crossings line")
         if len(attempt.place_solves) != 1:
@@ -491,6 +501,7 @@ def model_size(attempt, scope):
 def cell_rows(logs):
     figures = [
         ("Width (sites)", lambda log: str(log.summary["sites"])),
+        ("Width from the placement model, a floor included (sites)", lambda log: str(log.last.width[0])),
         ("Size (um)", lambda log: f"{log.summary['width']} x {log.summary['height']}"),
         ("Area (um2)", lambda log: log.summary["area"]),
         ("Placement model (variables / rows)", lambda log: f"{log.last.variables} / {log.last.rows}"),

@@ -5,14 +5,17 @@
 Full adders
 ===========
 
-FA_MIR_X1 and FA_SRPL_X1 place, and their widths are proved under the
-placement model, but neither routes yet, so neither has a layout, LEF,
-extracted netlist, Liberty or Verilog, and neither is in ``make cells`` or in
-``signoff/core.toml``. The figures below come from development runs of
-``plafa build`` on the working tree of issue 10 (commit ``af7f036`` and its
-uncommitted changes), with the placement and routing code as committed; the
-runs differ only in the description values named in each table. Effort is
-CP-SAT deterministic time on one worker, in units.
+FA_MIR_X1 and FA_SRPL_X1 both place, and their widths are proved under the
+placement model. FA_MIR_X1 also routes when its arrangement is drawn one site
+wider than proved, and is built by ``make cells`` and signed off in
+``signoff/core.toml``; its build figures are in the generation report.
+FA_SRPL_X1 does not route yet, so it has no layout, LEF, extracted netlist,
+Liberty or Verilog, and is in neither. The figures below come from
+development runs of ``plafa build`` on the working tree of issue 10 (commit
+``af7f036`` and its uncommitted changes, then ``33984e5`` and its uncommitted
+changes for the widened runs), with the placement and routing code as
+committed; the runs differ only in the description values named in each
+table. Effort is CP-SAT deterministic time on one worker, in units.
 
 1. Placement
 ------------
@@ -56,7 +59,26 @@ not the least routable width (``todo:plafa:crossing_bound_valid``).
 2. Routing
 ----------
 
-The table below gives the routing attempts with the committed code. The
+FA_MIR_X1 routes at 18 sites, its 17-site arrangement kept and centred one
+site wider (``widen = 1``): the router converges and CP-SAT confirms its
+routing in 6.1 units, with horizontal Metal2 bounds of 40, 30 and 24 (using
+29, 24 and 23 pitches) and 20 (19 used), and with 16 the router ended 2 nodes
+short. The description sets 20. Two extra sites
+also routed (19 sites, 22 pitches at a bound of 40). One extra site shifts
+every column by 240 nm against the Metal2 tracks, so these runs do not show
+that the room at the cell's end alone made the difference. At 18 sites the
+cell is 32.66 um2, against 47.2 um2 for the kit chain.
+
+In ``signoff run signoff/core.toml`` on the same tree FA_MIR_X1 passed drc,
+lvs, pex, lef, original, abutment, liberty, logic and arcs. The routed check
+stays open for it, because the core block's first form holds no full adder
+(``core:routed:uses/FA_MIR_X1``). The first characterisation gave three energy
+arcs at about twice the figure of the arcs check: where an input switches
+both outputs, the whole energy of the event was written on each output. Each
+output now takes an equal share of an event in which several switch
+(``char/characterise.py``, tested on a full adder's function).
+
+The table below gives the attempts at the proved widths and floors. The
 arrangement limit is 20 units unless named; the router is the committed
 negotiated-congestion router with 16 seeds of 400 iterations.
 
@@ -100,6 +122,7 @@ pass its own gate pad on the pad row and no Metal2 track is left beyond the
 edge keep-out. In FA_SRPL_X1 the NMOS pass network has its contacts on row 0
 only and its gate pads on rows 2 and 4, so most nets must climb to Metal2,
 while its nine pins need eighteen access points with runs on eighteen tracks.
+FA_SRPL_X1 drawn one and two sites wider than proved left 17 and 12 nodes.
 A poly pad beside a narrow diffusion (``todo:plafa:pad_beside_diffusion``)
-and a wider cell that keeps its columns paired are the next steps; both
-adders stay pending rows (``todo:cell:FA_MIR_X1``, ``todo:cell:FA_SRPL_X1``).
+would take FA_MIR_X1 back to its proved width; FA_SRPL_X1 stays a pending row
+(``todo:cell:FA_SRPL_X1``).

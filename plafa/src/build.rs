@@ -40,6 +40,8 @@ pub struct Description {
     pub m2_horizontal: Option<usize>,
     /// least width in sites, where the narrowest placement found no routing within the limit
     pub min_sites: Option<i64>,
+    /// sites added to the proved width with the arrangement kept and centred, room at the cell's ends
+    pub widen: Option<i64>,
     /// gate columns by which each net's routing window reaches past its terminals, at least one
     pub route_window: Option<usize>,
     #[serde(default)]
@@ -137,6 +139,12 @@ fn build_structural(
         .route_window
         .filter(|&w| w >= 1)
         .ok_or_else(|| Error::new(format!("{}: the description sets no route_window of one column or more", inputs.description.display())))?;
+    if description.widen.is_some_and(|w| w < 1) {
+        return Err(Error::new(format!("{}: widen must be one site or more", inputs.description.display())));
+    }
+    if description.widen.is_some() && description.min_sites.is_some() {
+        return Err(Error::new(format!("{}: a description sets min_sites or widen, not both", inputs.description.display())));
+    }
     let models = inputs.out.join("models").join(cell);
     std::fs::create_dir_all(&models).map_err(|e| Error::new(format!("{}: {}", models.display(), e)))?;
 
@@ -183,6 +191,14 @@ fn build_structural(
                 place::decode(&problem, &stack, &model, &solution.values)?
             }
         };
+        // a retry cut holds at the proved width, whatever the description adds
+        let proved_cuts = place::cuts_of(&placement);
+        let proved = placement.sites;
+        let placement = match description.widen {
+            Some(w) => place::widen(placement, w, &stack),
+            None => placement,
+        };
+        println!("{}: width from the placement model {} sites, drawn {} sites", cell, proved, placement.sites);
         print_placement(&problem, &placement);
         if let Some(floor) = description.min_sites.filter(|&f| f >= placement.sites) {
             println!("{}: width floor of {} sites from the description; no narrower placement was proved unroutable", cell, floor);
@@ -242,7 +258,7 @@ fn build_structural(
         }
         let Some((rsolution, rmodel, nets)) = routed else {
             println!("{}: retry {}: placement above is unroutable over the whole grid, excluded with its flip twins and its mirror image", cell, attempt + 1);
-            cuts.extend(place::cuts_of(&placement));
+            cuts.extend(proved_cuts);
             report.retries += 1;
             continue;
         };

@@ -687,6 +687,17 @@ pub fn decode(problem: &Problem, stack: &Stack, m: &Model, values: &BTreeMap<Str
     Ok(Placement { columns, width, sites, shared })
 }
 
+/// The same arrangement in a cell wider by `extra` sites, centred on the drawing grid.
+pub fn widen(mut placement: Placement, extra: i64, stack: &Stack) -> Placement {
+    let shift = extra * stack.site / 2 / 5 * 5;
+    for c in &mut placement.columns {
+        c.x += shift;
+    }
+    placement.sites += extra;
+    placement.width += extra * stack.site;
+    placement
+}
+
 /// Nets and supply straps across each boundary of a placement, as the crossing bound counts them.
 pub fn crossings(problem: &Problem, placement: &Placement) -> Vec<usize> {
     let cols = &placement.columns;
@@ -872,6 +883,28 @@ mod tests {
         assert_eq!(broken(0, "y_MN0_k0_f0"), vec!["cross_n1_k0"], "contacted on both sides it crosses");
         // flipped, the left device ends on Y, so a joint there is not n1's
         assert_eq!(broken(1, "y_MN0_k0_f1"), vec!["inner_shared_at_end_n1_k0"]);
+    }
+
+    #[test]
+    fn widened_arrangement_stays_centred() {
+        let stack = crate::stack::tests::kit_stack();
+        let placement = Placement {
+            columns: vec![
+                Column { nmos: Some((0, false)), pmos: None, pad_high: false, x: 720 },
+                Column { nmos: Some((1, false)), pmos: None, pad_high: true, x: 1230 },
+            ],
+            width: 4 * 480,
+            sites: 4,
+            shared: vec![[false, false]],
+        };
+        let wide = widen(placement.clone(), 1, &stack);
+        assert_eq!((wide.sites, wide.width), (5, 5 * 480));
+        let xs: Vec<i64> = wide.columns.iter().map(|c| c.x).collect();
+        assert_eq!(xs, vec![960, 1470], "shifted by half a site");
+        // both end margins grow by half a site
+        assert_eq!((xs[0] - 720, (wide.width - xs[1]) - (1920 - 1230)), (240, 240));
+        let wider = widen(placement, 3, &stack);
+        assert_eq!(wider.columns[0].x, 720 + 720);
     }
 
     #[test]

@@ -112,6 +112,29 @@ def test_energy_less_the_load_on_a_rising_output():
     assert result["energy"] == pytest.approx(0.0144)
 
 
+
+def full_adder():
+    tree = cellfunc.parse
+    return cellfunc.Cell("FA", ["A", "B", "CI"], ["S", "CO"],
+                         {"S": tree("A ^ B ^ CI"), "CO": tree("maj(A, B, CI)")}, None,
+                         ["A", "B", "CI", "S", "CO", "VDD", "VSS"])
+
+
+@pytest.mark.parametrize("state,count", [({"A": 0, "CI": 1}, 2), ({"A": 1, "CI": 0}, 2),
+                                         ({"A": 0, "CI": 0}, 1), ({"A": 1, "CI": 1}, 1)])
+def test_outputs_that_share_an_event(state, count):
+    # B switching changes S always and CO only where A and CI differ
+    arc = cellfunc.Arc("B", "S", "positive_unate", [state])
+    assert characterise.switching_outputs(full_adder(), arc, state) == count
+
+
+def test_event_without_a_switching_output_fails():
+    cell = cellfunc.Cell("AND", ["A", "B"], ["X"], {"X": cellfunc.parse("A & B")}, None, ["A", "B", "X", "VDD", "VSS"])
+    arc = cellfunc.Arc("A", "X", "positive_unate", [{"B": 0}])
+    with pytest.raises(characterise.CharError, match="no output switches"):
+        characterise.switching_outputs(cell, arc, {"B": 0})
+
+
 # ----------------------------------------------------------------------------
 # Inputs that must fail
 # ----------------------------------------------------------------------------

@@ -137,9 +137,10 @@ def test_budget_must_be_positive(tmp_path):
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name,message", [
-    ("no_signal.log", "no_signal.log:22: log ends without the signal Metal2 line"),
-    ("garbled.log", "garbled.log:15: signal line does not parse"),
-    ("other_cell.log", "other_cell.log:14: line of cell MUX2_TG_X1 in the log of XOR2_TG_X1"),
+    ("no_signal.log", "no_signal.log:23: log ends without the signal Metal2 line"),
+    ("garbled.log", "garbled.log:16: signal line does not parse"),
+    ("other_cell.log", "other_cell.log:15: line of cell MUX2_TG_X1 in the log of XOR2_TG_X1"),
+    ("no_width.log", "no_width.log:4: attempt 0 has no width line"),
 ])
 def test_bad_log_exits_1(tmp_path, name, message):
     result, out = run(tmp_path, CASES / name)

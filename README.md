@@ -120,9 +120,10 @@ exhaustive search on the generated cases in `tests/cases/placement` and on
 every library cell, and writes its report to `doc/reports`. `make cells` keeps
 each build's log in `build/logs` and writes `build/reports/generation.rst`, the
 model sizes, efforts against `solver/limits.toml` and routing figures of every
-cell; `doc/reports/generation.rst` is a copy from a named run. The full adders
-FA_MIR_X1 and FA_SRPL_X1 place but do not route yet, and are not built by
-`make` (`doc/reports/full_adders.rst`). The environment must give `PDK_ROOT` (the kit is
+cell; `doc/reports/generation.rst` is a copy from a named run. FA_MIR_X1 is
+built one site wider than its proved width (`widen` in its description);
+FA_SRPL_X1 places but does not route yet and is not built by `make`
+(`doc/reports/full_adders.rst`). The environment must give `PDK_ROOT` (the kit is
 `$PDK_ROOT/ihp-sg13g2`) and `PYTHON_EXE` (a Python with KLayout's module).
 
 ## 3. Sign-off
