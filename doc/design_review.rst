@@ -738,7 +738,7 @@ cell's end. Its findings are rows 20 to 25 of the table below.
        the log called a width set by the floor proved.
      - medium
      - A description may set one of the two, not both.
-     - The build refuses it; no test.
+     - ``build::tests::routing_values_of_a_description``.
    * - 23
      - One extra site shifts every column by 240 nm, half a Metal2 pitch, so
        FA_MIR_X1 routing at 18 sites does not show that the room at its end
@@ -756,4 +756,4 @@ cell's end. Its findings are rows 20 to 25 of the table below.
      - A ``widen`` below one was ignored.
      - low
      - The build refuses it.
-     - No test.
+     - ``build::tests::routing_values_of_a_description``.

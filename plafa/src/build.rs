@@ -49,6 +49,23 @@ pub struct Description {
 }
 
 impl Description {
+    /// The routing values the build needs: the horizontal Metal2 bound and the window margin;
+    /// a widen below one site, or one beside a floor, is refused.
+    pub fn routing(&self) -> Result<(usize, usize)> {
+        let m2_bound = self.m2_horizontal.ok_or_else(|| Error::new("the description sets no m2_horizontal bound"))?;
+        let margin = self
+            .route_window
+            .filter(|&w| w >= 1)
+            .ok_or_else(|| Error::new("the description sets no route_window of one column or more"))?;
+        if self.widen.is_some_and(|w| w < 1) {
+            return Err(Error::new("widen must be one site or more"));
+        }
+        if self.widen.is_some() && self.min_sites.is_some() {
+            return Err(Error::new("a description sets min_sites or widen, not both"));
+        }
+        Ok((m2_bound, margin))
+    }
+
     pub fn load(path: &Path) -> Result<Description> {
         let file = path.display().to_string();
         let text = std::fs::read_to_string(path).map_err(|e| Error::new(format!("{}: {}", file, e)))?;
@@ -132,19 +149,7 @@ fn build_structural(
         }
     }
     let fp = Footprints::new(&stack, &rules)?;
-    let m2_bound = description
-        .m2_horizontal
-        .ok_or_else(|| Error::new(format!("{}: the description sets no m2_horizontal bound", inputs.description.display())))?;
-    let margin = description
-        .route_window
-        .filter(|&w| w >= 1)
-        .ok_or_else(|| Error::new(format!("{}: the description sets no route_window of one column or more", inputs.description.display())))?;
-    if description.widen.is_some_and(|w| w < 1) {
-        return Err(Error::new(format!("{}: widen must be one site or more", inputs.description.display())));
-    }
-    if description.widen.is_some() && description.min_sites.is_some() {
-        return Err(Error::new(format!("{}: a description sets min_sites or widen, not both", inputs.description.display())));
-    }
+    let (m2_bound, margin) = description.routing().map_err(|e| Error::new(format!("{}: {}", inputs.description.display(), e.message)))?;
     let models = inputs.out.join("models").join(cell);
     std::fs::create_dir_all(&models).map_err(|e| Error::new(format!("{}: {}", models.display(), e)))?;
 
@@ -579,6 +584,25 @@ MP_O X y VDD VDD sg13_lv_pmos w=840n l=130n
         let real: BTreeMap<String, String> =
             [("n001_S", "S"), ("n011_S", "S_b"), ("n000_cob", "cob")].iter().map(|(a, b)| (a.to_string(), b.to_string())).collect();
         assert_eq!(real_text("joins nets VSS and n000_cob, n011_S and n001_S", &real), "joins nets VSS and cob, S_b and S");
+    }
+
+    fn description(extra: &str) -> Description {
+        let text = format!(
+            "name = \"C\"\nfunction = \"X = A\"\ntopology = \"t\"\ninputs = [\"A\"]\noutputs = [\"X\"]\nretries = 1\n{}",
+            extra
+        );
+        toml::from_str(&text).unwrap()
+    }
+
+    #[test]
+    fn routing_values_of_a_description() {
+        assert_eq!(description("m2_horizontal = 4\nroute_window = 1\n").routing().unwrap(), (4, 1));
+        assert_eq!(description("m2_horizontal = 4\nroute_window = 2\nwiden = 1\n").routing().unwrap(), (4, 2));
+        let refused = |extra: &str| description(extra).routing().unwrap_err().message;
+        assert!(refused("route_window = 1\n").contains("m2_horizontal"));
+        assert!(refused("m2_horizontal = 4\nroute_window = 0\n").contains("route_window"));
+        assert!(refused("m2_horizontal = 4\nroute_window = 1\nwiden = 0\n").contains("widen must be"));
+        assert!(refused("m2_horizontal = 4\nroute_window = 1\nwiden = 1\nmin_sites = 9\n").contains("not both"));
     }
 
     #[test]
