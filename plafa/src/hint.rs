@@ -670,10 +670,7 @@ impl<'a> Router<'a> {
             for (n, tree) in &saved {
                 self.commit(*n, tree.clone());
             }
-            for i in (1..order.len()).rev() {
-                *state = state.wrapping_mul(6364136223846793005).wrapping_add(1442695040888963407);
-                order.swap(i, (*state >> 33) as usize % (i + 1));
-            }
+            shuffle(&mut order, state);
         }
         false
     }
@@ -816,6 +813,10 @@ pub fn hint(
         }
     }
 
+    let windows: Vec<(usize, usize)> = nets.iter().map(|net| grid.window(net, margin, ports.contains(net))).collect();
+    let terms: Vec<Vec<usize>> =
+        nets.iter().map(|net| (0..grid.terminals.len()).filter(|&t| &grid.terminals[t].net == net).collect()).collect();
+
     let mut best: Option<Hint> = None;
     for seed in SEEDS {
         let total = g.exists.len();
@@ -827,10 +828,7 @@ pub fn hint(
             g: &g,
             grid,
             nets: nets.to_vec(),
-            terms: nets
-                .iter()
-                .map(|net| (0..grid.terminals.len()).filter(|&t| &grid.terminals[t].net == net).collect())
-                .collect(),
+            terms: terms.clone(),
             ports: ports.clone(),
             users: vec![Vec::new(); total],
             pad_users: vec![Vec::new(); total],
@@ -838,7 +836,7 @@ pub fn hint(
             held_users: vec![Vec::new(); total],
             access_users: vec![[Vec::new(), Vec::new()]; total],
             m2_bound,
-            windows: nets.iter().map(|net| grid.window(net, margin, ports.contains(net))).collect(),
+            windows: windows.clone(),
             fixed,
             gate_of: gate_of.clone(),
             history: vec![0; total],
@@ -854,11 +852,8 @@ pub fn hint(
             router.pad_users[v].push(n);
         }
         let mut order = routed.clone();
-        let mut state = seed.wrapping_mul(6364136223846793005).wrapping_add(1442695040888963407);
-        for i in (1..order.len()).rev() {
-            state = state.wrapping_mul(6364136223846793005).wrapping_add(1442695040888963407);
-            order.swap(i, (state >> 33) as usize % (i + 1));
-        }
+        let mut state = next(seed);
+        shuffle(&mut order, &mut state);
         let mut outcome = String::new();
         if let Some(&n) = order.iter().find(|&&n| !router.route_net(n)) {
             println!("  router: seed {}: net {} found no path", seed, nets[n]);
@@ -899,10 +894,7 @@ pub fn hint(
 
             // a fresh net order from the seed; the nets at the conflicts are ripped up and re-routed in
             // place, and every net at each full round
-            for i in (1..order.len()).rev() {
-                state = state.wrapping_mul(6364136223846793005).wrapping_add(1442695040888963407);
-                order.swap(i, (state >> 33) as usize % (i + 1));
-            }
+            shuffle(&mut order, &mut state);
             let full = iteration % FULL_ROUND == FULL_ROUND - 1;
             let mut failed = None;
             for &n in &order {
@@ -923,6 +915,19 @@ pub fn hint(
         println!("  router: seed {}: {}", seed, outcome);
     }
     best
+}
+
+/// One step of the seeds' linear congruential generator.
+fn next(state: u64) -> u64 {
+    state.wrapping_mul(6364136223846793005).wrapping_add(1442695040888963407)
+}
+
+/// A net order shuffled from the generator's state, which moves on.
+fn shuffle(order: &mut [usize], state: &mut u64) {
+    for i in (1..order.len()).rev() {
+        *state = next(*state);
+        order.swap(i, (*state >> 33) as usize % (i + 1));
+    }
 }
 
 /// Every variable of the model, set from the routed trees.

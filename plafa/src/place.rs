@@ -10,7 +10,6 @@ use std::collections::{BTreeMap, BTreeSet};
 
 pub const SUPPLIES: [&str; 2] = ["VSS", "VDD"];
 
-
 #[derive(Debug, Clone)]
 pub struct Device {
     pub index: usize,
@@ -607,7 +606,6 @@ fn rows(problem: &Problem, stack: &Stack, cuts: &[Cut], min_sites: i64) -> (Mode
         t.push((-1, col[k]));
     }
     m.row(&format!("mirror_cut_{}", first.name), &t, Sense::Le, -1);
-
 
     // routing retries: exclude each failed placement and its flip twins at its width and below;
     // a wider copy of the same arrangement has other tracks and is tried again
