@@ -23,6 +23,7 @@ INFEASIBLE = 2
 LIMIT = 3
 INVALID = 4
 ARGUMENT = 5
+CAP = 6
 
 ACCEPTED = {"place": {"OPTIMAL"}, "arrange": {"OPTIMAL", "FEASIBLE"}, "route": {"OPTIMAL", "FEASIBLE"}}
 FAILURES = {
@@ -57,6 +58,8 @@ def parse_arguments(argv):
     parser.add_argument("--out", required=True, type=Path)
     parser.add_argument("--hint", type=Path)
     parser.add_argument("--limits", type=Path, default=LIMITS)
+    parser.add_argument("--cap", type=float, metavar="UNITS",
+                        help="what is left of the cell's effort cap; the solve stops there")
     return parser.parse_args(argv)
 
 
@@ -189,6 +192,11 @@ def write_values(path, result):
 def run(argv):
     arguments = parse_arguments(argv)
     limit = load_limit(arguments.limits, arguments.limit)
+    budget = limit
+    if arguments.cap is not None:
+        if not math.isfinite(arguments.cap) or arguments.cap <= 0:
+            raise Failure(f"cap {arguments.cap!r} is not a positive number", ARGUMENT)
+        budget = min(limit, arguments.cap)
     if not arguments.out.parent.is_dir():
         raise Failure(f"{arguments.out}: output folder does not exist", ARGUMENT)
 
@@ -199,13 +207,18 @@ def run(argv):
     if arguments.hint is not None:
         load_hint(arguments.hint, model, variables)
 
-    solver, status, effort = solve(model, limit)
+    solver, status, effort = solve(model, budget)
     shown = "unread" if effort is None else repr(effort)
     report = f"{arguments.model} kind={arguments.kind} status={status} effort={shown} limit={limit:g}"
+    if budget < limit:
+        report += f" cap-left={budget:g}"
     print(f"solve: {report} (deterministic time)", flush=True)
 
     if status not in ACCEPTED[arguments.kind]:
         code, reason = FAILURES.get(status, (INVALID, "solver rejected the model"))
+        # a solve stopped by the cell's cap and not by its own limit is the cap's failure
+        if code == LIMIT and budget < limit:
+            code, reason = CAP, "the cell's effort cap ran out"
         raise Failure(f"{report}: {reason}", code)
     if effort is None:
         raise Failure(f"{report}: no deterministic_time in the CP-SAT log", INTERNAL)

@@ -29,6 +29,7 @@ pub fn rules_path(pdk_root: &Path, kit: &str) -> Result<PathBuf> {
 }
 
 #[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct Description {
     pub name: String,
     pub function: String,
@@ -44,8 +45,22 @@ pub struct Description {
     pub widen: Option<i64>,
     /// gate columns by which each net's routing window reaches past its terminals, at least one
     pub route_window: Option<usize>,
+    /// placements known to need more than their limit, cut before they are solved
+    #[serde(default)]
+    pub unproved: Vec<Unproved>,
     #[serde(default)]
     pub notes: toml::Table,
+}
+
+/// A placement cut by the description, unproved: its column order as the build prints it, its width
+/// from the placement model and the effort its whole-grid model reached without an answer.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Unproved {
+    pub order: String,
+    pub sites: i64,
+    pub effort: f64,
+    pub reason: String,
 }
 
 impl Description {
@@ -95,6 +110,8 @@ pub struct Report {
     pub arrange_effort: Vec<(f64, f64)>,
     pub route_effort: Vec<(f64, f64)>,
     pub retries: usize,
+    /// column orders of the placements the description cut unproved
+    pub unproved: Vec<String>,
 }
 
 /// Rule values as the checker asks for them: lengths in nm, areas in nm².
@@ -163,7 +180,14 @@ fn build_structural(
         arrange_effort: Vec::new(),
         route_effort: Vec::new(),
         retries: 0,
+        unproved: Vec::new(),
     };
+    let unproved: Vec<(place::Cut, &Unproved)> = description
+        .unproved
+        .iter()
+        .map(|u| Ok((place::parse_order(&problem, &u.order, u.sites)?, u)))
+        .collect::<Result<_>>()
+        .map_err(|e: Error| Error::new(format!("{}: {}", inputs.description.display(), e.message)))?;
     for attempt in 0..=description.retries {
         // placement
         let model = place::model(&problem, &stack, &cuts, description.min_sites.unwrap_or(0));
@@ -199,14 +223,29 @@ fn build_structural(
         // a retry cut holds at the proved width, whatever the description adds
         let proved_cuts = place::cuts_of(&placement);
         let proved = placement.sites;
+        let order = place::column_order(&problem, &placement);
         let placement = match description.widen {
             Some(w) => place::widen(placement, w, &stack),
             None => placement,
         };
         println!("{}: width from the placement model {} sites, drawn {} sites", cell, proved, placement.sites);
         print_placement(&problem, &placement);
+        println!("{}: column order {}", cell, order);
         if let Some(floor) = description.min_sites.filter(|&f| f >= placement.sites) {
             println!("{}: width floor of {} sites from the description; no narrower placement was proved unroutable", cell, floor);
+        }
+        if let Some((_, u)) = unproved.iter().find(|(cut, _)| place::same_placement(&problem, cut, &proved_cuts[0])) {
+            println!(
+                "{}: retry {}: placement above is cut by the description, unproved: {} (its whole grid reached {} units)",
+                cell,
+                attempt + 1,
+                u.reason,
+                u.effort
+            );
+            cuts.extend(proved_cuts);
+            report.unproved.push(order);
+            report.retries += 1;
+            continue;
         }
         place::diffusion_check(&problem, &placement)?;
         let crossings = place::crossings(&problem, &placement);
@@ -226,46 +265,22 @@ fn build_structural(
         rule_check(cell, &placed, &rules)?;
 
         // routing: each net in its window first, then the whole grid before anything is cut
-        let spaces = (rules.nm("M1.b")?, rules.nm("M2.b")?, rules.nm("V1.b")?);
         let spent_before = *inputs.runner.spent.lock().unwrap();
-        let mut routed = None;
-        for (stage, window) in [(0usize, Some(margin)), (1, None)] {
-            let (rmodel, nets) = route::model(&problem, &grid, &fp, spaces, m2_bound, window)?;
-            let what = if stage == 0 { format!("windows of {} columns", margin) } else { "the whole grid".to_string() };
-            println!("{}: routing model over {}: {} variables, {} rows", cell, what, rmodel.num_vars(), rmodel.num_rows());
-            let tag = if stage == 0 { format!("route_{}", attempt) } else { format!("whole_{}", attempt) };
-            let hint = crate::hint::hint(&problem, &grid, &fp, spaces, m2_bound, window, &rmodel, &nets);
-            report_hint(cell, &hint, &rmodel);
-            if let Some(h) = hint.as_ref().filter(|h| h.congested > 0) {
-                let text: String = h.conflicts.iter().map(|c| real_text(c, real_names) + "\n").collect();
-                let path = models.join(format!("{}.congested.txt", tag));
-                std::fs::write(&path, text).map_err(|e| Error::new(format!("{}: {}", path.display(), e)))?;
+        let spaces = (rules.nm("M1.b")?, rules.nm("M2.b")?, rules.nm("V1.b")?);
+        let setting = Setting { cell, problem: &problem, grid: &grid, fp: &fp, spaces, m2_bound, margin, inputs, models: &models, real_names };
+        let (rsolution, rmodel, nets) = match route_placement(&setting, attempt)? {
+            Routed::Yes(solution, model, nets) => (solution, model, nets),
+            Routed::Refuted(by) => {
+                println!(
+                    "{}: retry {}: placement above is proved unroutable by {}, excluded with its flip twins and its mirror image",
+                    cell,
+                    attempt + 1,
+                    by
+                );
+                cuts.extend(proved_cuts);
+                report.retries += 1;
+                continue;
             }
-            let repaired = match &hint {
-                Some(h) if h.congested > 0 => repair(cell, &rmodel, &nets, &h.values, &contact_columns(&grid), inputs, &models, &tag)?,
-                _ => None,
-            };
-            let file = models.join(format!("{}.lp", tag));
-            let hint_values = hint.as_ref().map(|h| &h.values);
-            let (outcome, solution) = match repaired {
-                Some(solution) => (Outcome::Solved, Some(solution)),
-                // a window without an answer proves nothing; the whole grid must fail or run out
-                None if stage == 0 => inputs.runner.solve_within(&rmodel, &file, "route", &format!("route_{}", cell), hint_values)?,
-                None => inputs.runner.solve(&rmodel, &file, "route", &format!("whole_{}", cell), hint_values)?,
-            };
-            if let (Outcome::Solved, Some(s)) = (outcome, solution) {
-                routed = Some((s, rmodel, nets));
-                break;
-            }
-            if stage == 0 {
-                println!("{}: no routing in the windows, the whole grid is solved before the placement is cut", cell);
-            }
-        }
-        let Some((rsolution, rmodel, nets)) = routed else {
-            println!("{}: retry {}: placement above is unroutable over the whole grid, excluded with its flip twins and its mirror image", cell, attempt + 1);
-            cuts.extend(proved_cuts);
-            report.retries += 1;
-            continue;
         };
         report.route_effort.push((rsolution.effort, rsolution.limit));
         println!("{}: routing effort of this placement {:.4} over every window and model solved", cell, *inputs.runner.spent.lock().unwrap() - spent_before);
@@ -291,9 +306,97 @@ fn build_structural(
         rule_check(cell, &layout, &rules)?;
         report.sites = placement.sites;
         report.width = placement.width;
+        // a cut the build never met describes another placement model, and its pending row would be false
+        for (_, u) in unproved.iter().filter(|(_, u)| !report.unproved.contains(&u.order)) {
+            return Err(Error::new(format!(
+                "{}: the description cuts {} at {} sites, a placement this build never reached; the cut is out of date",
+                cell, u.order, u.sites
+            )));
+        }
         return Ok((restore_names(layout, real_names), report));
     }
     Err(Error::new(format!("{}: unroutable after {} retries", cell, description.retries)))
+}
+
+/// What the routing of one placement needs besides the placement's own attempt number.
+struct Setting<'a> {
+    cell: &'a str,
+    problem: &'a Problem,
+    grid: &'a Grid,
+    fp: &'a Footprints,
+    /// M1.b, M2.b and V1.b
+    spaces: (i64, i64, i64),
+    m2_bound: usize,
+    margin: usize,
+    inputs: &'a Inputs,
+    models: &'a Path,
+    real_names: &'a BTreeMap<String, String>,
+}
+
+enum Routed {
+    Yes(crate::solver::Solution, crate::lp::Model, Vec<String>),
+    /// proved unroutable, by the relaxation or by the whole grid with access points
+    Refuted(&'static str),
+}
+
+/// Route one placement: the windows first; where they fail, the whole grid without access points,
+/// whose infeasibility proves the placement unroutable; then the whole grid with them. Only the
+/// whole grid with access points may fail the build on its limit.
+fn route_placement(s: &Setting, attempt: usize) -> Result<Routed> {
+    let (cell, inputs) = (s.cell, s.inputs);
+    if let Some(routed) = solve_routing(s, Some(s.margin), &format!("route_{}", attempt))? {
+        return Ok(routed);
+    }
+    println!("{}: no routing in the windows, the whole grid without access points is solved before anything is cut", cell);
+
+    let (relaxed, _) = route::model(s.problem, s.grid, s.fp, s.spaces, s.m2_bound, None, false)?;
+    println!("{}: routing relaxation over the whole grid, no access points: {} variables, {} rows", cell, relaxed.num_vars(), relaxed.num_rows());
+    let file = s.models.join(format!("relax_{}.lp", attempt));
+    match inputs.runner.solve_within(&relaxed, &file, "route", &format!("relax_{}", cell), None)?.0 {
+        Outcome::Infeasible => return Ok(Routed::Refuted("the relaxation without access points")),
+        Outcome::Limit => println!("{}: the relaxation reached its limit and proves nothing, the whole grid with access points decides", cell),
+        Outcome::Solved => println!("{}: the relaxation routes, the whole grid with access points decides", cell),
+    }
+    match solve_routing(s, None, &format!("whole_{}", attempt))? {
+        Some(routed) => Ok(routed),
+        None => Ok(Routed::Refuted("the whole grid with access points")),
+    }
+}
+
+/// The full routing model over windows of `margin` columns, or the whole grid: the router's hint,
+/// its repair where it is congested, then the model. A window without an answer proves nothing and
+/// gives None; the whole grid gives None only when infeasible, and fails on its limit.
+fn solve_routing(s: &Setting, window: Option<usize>, tag: &str) -> Result<Option<Routed>> {
+    let (cell, inputs, real_names) = (s.cell, s.inputs, s.real_names);
+    let spaces = s.spaces;
+    let (rmodel, nets) = route::model(s.problem, s.grid, s.fp, spaces, s.m2_bound, window, true)?;
+    let what = match window {
+        Some(margin) => format!("windows of {} columns", margin),
+        None => "the whole grid".to_string(),
+    };
+    println!("{}: routing model over {}: {} variables, {} rows", cell, what, rmodel.num_vars(), rmodel.num_rows());
+    let hint = crate::hint::hint(s.problem, s.grid, s.fp, spaces, s.m2_bound, window, &rmodel, &nets);
+    report_hint(cell, &hint, &rmodel);
+    if let Some(h) = hint.as_ref().filter(|h| h.congested > 0) {
+        let text: String = h.conflicts.iter().map(|c| real_text(c, real_names) + "\n").collect();
+        let path = s.models.join(format!("{}.congested.txt", tag));
+        std::fs::write(&path, text).map_err(|e| Error::new(format!("{}: {}", path.display(), e)))?;
+    }
+    let repaired = match &hint {
+        Some(h) if h.congested > 0 => repair(cell, &rmodel, &nets, &h.values, &contact_columns(s.grid), inputs, s.models, tag)?,
+        _ => None,
+    };
+    let file = s.models.join(format!("{}.lp", tag));
+    let hint_values = hint.as_ref().map(|h| &h.values);
+    let (outcome, solution) = match repaired {
+        Some(solution) => (Outcome::Solved, Some(solution)),
+        None if window.is_some() => inputs.runner.solve_within(&rmodel, &file, "route", &format!("route_{}", cell), hint_values)?,
+        None => inputs.runner.solve(&rmodel, &file, "route", &format!("whole_{}", cell), hint_values)?,
+    };
+    Ok(match (outcome, solution) {
+        (Outcome::Solved, Some(solution)) => Some(Routed::Yes(solution, rmodel, nets)),
+        _ => None,
+    })
 }
 
 /// Grid column of every contact variable, whose name holds a terminal and not a node.
@@ -603,6 +706,97 @@ MP_O X y VDD VDD sg13_lv_pmos w=840n l=130n
         assert!(refused("m2_horizontal = 4\nroute_window = 0\n").contains("route_window"));
         assert!(refused("m2_horizontal = 4\nroute_window = 1\nwiden = 0\n").contains("widen must be"));
         assert!(refused("m2_horizontal = 4\nroute_window = 1\nwiden = 1\nmin_sites = 9\n").contains("not both"));
+    }
+
+    // ------------------------------------------------------------------
+    // routing stages on small placements, solved by solve.py
+    // ------------------------------------------------------------------
+
+    const TWO_INVERTERS: &str = ".SUBCKT T A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 b A VSS VSS sg13_lv_nmos w=420n l=130n
+MP0 b A VDD VDD sg13_lv_pmos w=840n l=130n
+MN1 Y b VSS VSS sg13_lv_nmos w=420n l=130n
+MP1 Y b VDD VDD sg13_lv_pmos w=840n l=130n
+.ENDS
+";
+
+    /// The routing stages of a hand-made placement; columns are (nmos, pmos, x) with devices flipped or not.
+    fn routed(cdl: &str, columns: &[((usize, bool), (usize, bool), i64)], sites: i64) -> (String, String) {
+        use crate::place::{Column, Placement};
+        let root = PathBuf::from(concat!(env!("CARGO_MANIFEST_DIR"), "/.."));
+        let work = std::env::temp_dir().join(format!("plafa_stages_{}_{}_{}", std::process::id(), sites, columns.len()));
+        std::fs::create_dir_all(&work).unwrap();
+        let limits = work.join("limits.toml");
+        std::fs::write(&limits, "[deterministic_time]\nroute_T = 5\nrepair_T = 5\nrelax_T = 5\nwhole_T = 20\n").unwrap();
+        let subckt = crate::netlist::parse_cdl(cdl, "t.cdl").unwrap().remove(0);
+        let problem = Problem::new(&subckt).unwrap();
+        let (rules, template) = crate::stack::tests::kit();
+        let stack = Stack::new(&rules, &template, 130).unwrap();
+        let fp = Footprints::new(&stack, &rules).unwrap();
+        let placement = Placement {
+            columns: columns.iter().map(|&(n, p, x)| Column { nmos: Some(n), pmos: Some(p), pad_high: false, x }).collect(),
+            width: sites * stack.site,
+            sites,
+            shared: vec![[false, false]; columns.len() - 1],
+        };
+        let grid = Grid::new(&problem, &stack, &placement, 480, 0).unwrap();
+        let inputs = Inputs {
+            cdl: work.join("t.cdl"),
+            description: work.join("t.toml"),
+            rules: work.join("rules.json"),
+            template: work.join("template.toml"),
+            out: work.clone(),
+            runner: Runner {
+                python: root.join(".venv/bin/python"),
+                script: root.join("solver/solve.py"),
+                limits,
+                spent: Default::default(),
+                cap: Some(100.0),
+            },
+        };
+        let setting = Setting {
+            cell: "T",
+            problem: &problem,
+            grid: &grid,
+            fp: &fp,
+            spaces: (rules.nm("M1.b").unwrap(), rules.nm("M2.b").unwrap(), rules.nm("V1.b").unwrap()),
+            m2_bound: 4,
+            margin: 1,
+            inputs: &inputs,
+            models: &work,
+            real_names: &BTreeMap::new(),
+        };
+        let outcome = match route_placement(&setting, 0).unwrap() {
+            Routed::Yes(..) => "routed".to_string(),
+            Routed::Refuted(by) => by.to_string(),
+        };
+        let solved: Vec<String> = ["route_0", "relax_0", "whole_0"].iter().filter(|s| work.join(format!("{}.lp", s)).exists()).map(|s| s.to_string()).collect();
+        std::fs::remove_dir_all(&work).unwrap();
+        (outcome, solved.join(" "))
+    }
+
+    #[test]
+    fn relaxation_refutes_facing_contacts_of_two_nets() {
+        // the flipped first inverter ends on b and the second starts on Y at the same place
+        let stack = crate::stack::tests::kit_stack();
+        let x0 = 720;
+        let x1 = x0 + 2 * stack.end_contact;
+        let (outcome, solved) = routed(TWO_INVERTERS, &[((0, true), (1, true), x0), ((2, false), (3, false), x1)], 5);
+        assert_eq!(outcome, "the relaxation without access points");
+        assert_eq!(solved, "route_0 relax_0", "the whole grid is never solved");
+    }
+
+    #[test]
+    fn full_model_refutes_what_the_relaxation_routes() {
+        // three sites hold two Metal2 tracks, too few for two access points of each of two pins
+        let inverter = ".SUBCKT I A Y VDD VSS\n*.PININFO A:I Y:O VDD:B VSS:B\n\
+            MN0 Y A VSS VSS sg13_lv_nmos w=420n l=130n\nMP0 Y A VDD VDD sg13_lv_pmos w=840n l=130n\n.ENDS\n";
+        let (outcome, solved) = routed(inverter, &[((0, false), (1, false), 720)], 3);
+        assert_eq!(outcome, "the whole grid with access points");
+        assert_eq!(solved, "route_0 relax_0 whole_0");
+        let (outcome, solved) = routed(inverter, &[((0, false), (1, false), 960)], 4);
+        assert_eq!((outcome.as_str(), solved.as_str()), ("routed", "route_0"), "four sites route in the windows");
     }
 
     #[test]

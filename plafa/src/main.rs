@@ -3,7 +3,7 @@
 // ============================================================================
 
 use plafa::build::{build, rules_path, write_views, Inputs, KIT};
-use plafa::solver::Runner;
+use plafa::solver::{cap_of, Runner};
 use plafa::study::StudyInputs;
 use plafa::template::Template;
 use std::path::PathBuf;
@@ -70,7 +70,7 @@ fn run(args: &[String]) -> Result<(), String> {
             work: out.join("study"),
             report: PathBuf::from(cell),
             pending,
-            runner: Runner { python, script, limits, spent: Default::default() },
+            runner: Runner { python, script, limits, spent: Default::default(), cap: None },
             jobs,
         };
         let start = std::time::Instant::now();
@@ -85,10 +85,16 @@ fn run(args: &[String]) -> Result<(), String> {
         rules: rules_path(&PathBuf::from(pdk), &kit).map_err(|e| e.to_string())?,
         template: template.clone(),
         out: out.clone(),
-        runner: Runner { python, script, limits, spent: Default::default() },
+        runner: Runner { python, script, cap: Some(cap_of(&limits, &cell).map_err(|e| e.to_string())?), limits, spent: Default::default() },
     };
     let start = std::time::Instant::now();
     let (layout, report) = build(&cell, &inputs).map_err(|e| e.to_string())?;
+    println!(
+        "{}: effort {:.4} units over every try against a cap of {}",
+        cell,
+        *inputs.runner.spent.lock().unwrap(),
+        inputs.runner.cap.unwrap_or(0.0)
+    );
     let template = Template::load(&template).map_err(|e| e.to_string())?;
     write_views(&layout, &template, &out).map_err(|e| e.to_string())?;
     let area = report.width as f64 * report.height as f64 / 1e6;

@@ -761,6 +761,67 @@ pub fn cuts_of(placement: &Placement) -> Vec<Cut> {
     }
 }
 
+/// A placement's columns as the build prints them and a description names them: PMOS/NMOS a
+/// column, a flipped device marked ', an empty slot -.
+pub fn column_order(problem: &Problem, placement: &Placement) -> String {
+    let name = |d: Option<(usize, bool)>| {
+        d.map(|(i, f)| format!("{}{}", problem.devices[i].name, if f { "'" } else { "" })).unwrap_or_else(|| "-".into())
+    };
+    placement.columns.iter().map(|c| format!("{}/{}", name(c.pmos), name(c.nmos))).collect::<Vec<_>>().join(" ")
+}
+
+/// The cut of a placement named by its column order; an order that is no placement of the cell is refused.
+pub fn parse_order(problem: &Problem, order: &str, sites: i64) -> Result<Cut> {
+    let refuse = |why: String| Error::new(format!("cut '{}' names no placement of {}: {}", order, problem.cell, why));
+    let mut slots = Vec::new();
+    let mut seen = BTreeSet::new();
+    for (k, column) in order.split_whitespace().enumerate() {
+        let (p, n) = column.split_once('/').ok_or_else(|| refuse(format!("column {} is not PMOS/NMOS", column)))?;
+        let mut gates = BTreeSet::new();
+        for (text, pmos) in [(p, true), (n, false)] {
+            if text == "-" {
+                continue;
+            }
+            let (name, flip) = match text.strip_suffix('\'') {
+                Some(name) => (name, true),
+                None => (text, false),
+            };
+            let d = problem.devices.iter().find(|d| d.name == name).ok_or_else(|| refuse(format!("no device {}", name)))?;
+            if d.pmos != pmos {
+                return Err(refuse(format!("{} stands in the wrong strip", name)));
+            }
+            if !seen.insert(d.index) {
+                return Err(refuse(format!("{} stands twice", name)));
+            }
+            gates.insert(d.gate.as_str());
+            slots.push((d.index, k, flip));
+        }
+        if gates.is_empty() {
+            return Err(refuse(format!("column {} is empty", column)));
+        }
+        if gates.len() > 1 {
+            return Err(refuse(format!("column {} holds two gate nets", column)));
+        }
+    }
+    if let Some(d) = problem.devices.iter().find(|d| !seen.contains(&d.index)) {
+        return Err(refuse(format!("{} is missing", d.name)));
+    }
+    if sites < 1 {
+        return Err(refuse(format!("{} sites", sites)));
+    }
+    slots.sort();
+    Ok(Cut { slots, sites })
+}
+
+/// Two cuts of one placement: same width, and the same slots, a flip that changes no net aside.
+pub fn same_placement(problem: &Problem, a: &Cut, b: &Cut) -> bool {
+    let plain = |cut: &Cut| -> Vec<(usize, usize, bool)> {
+        let devices = &problem.devices;
+        cut.slots.iter().map(|&(d, k, f)| (d, k, f && devices[d].drain != devices[d].source)).collect()
+    };
+    a.sites == b.sites && plain(a) == plain(b)
+}
+
 /// Every merged diffusion must join terminals of one net only.
 pub fn diffusion_check(problem: &Problem, placement: &Placement) -> Result<()> {
     for s in 0..2 {
@@ -903,6 +964,50 @@ mod tests {
         assert_eq!((xs[0] - 720, (wide.width - xs[1]) - (1920 - 1230)), (240, 240));
         let wider = widen(placement, 3, &stack);
         assert_eq!(wider.columns[0].x, 720 + 720);
+    }
+
+    fn two_inverters() -> Problem {
+        let cdl = ".SUBCKT T A Y VDD VSS\n*.PININFO A:I Y:O VDD:B VSS:B\n\
+            MN0 b A VSS VSS sg13_lv_nmos w=420n l=130n\nMP0 b A VDD VDD sg13_lv_pmos w=840n l=130n\n\
+            MN1 Y b VSS VSS sg13_lv_nmos w=420n l=130n\nMP1 Y b VDD VDD sg13_lv_pmos w=840n l=130n\n.ENDS\n";
+        Problem::new(&parse_cdl(cdl, "two.cdl").unwrap().remove(0)).unwrap()
+    }
+
+    #[test]
+    fn column_order_read_back() {
+        let problem = two_inverters();
+        let placement = Placement {
+            columns: vec![
+                Column { nmos: Some((0, true)), pmos: Some((1, false)), pad_high: false, x: 510 },
+                Column { nmos: Some((2, false)), pmos: Some((3, true)), pad_high: true, x: 1020 },
+            ],
+            width: 4 * 480,
+            sites: 4,
+            shared: vec![[true, true]],
+        };
+        let order = column_order(&problem, &placement);
+        assert_eq!(order, "MP0/MN0' MP1'/MN1");
+        let cut = parse_order(&problem, &order, 4).unwrap();
+        assert!(same_placement(&problem, &cut, &cut_of(&placement)));
+        assert!(!same_placement(&problem, &parse_order(&problem, &order, 5).unwrap(), &cut_of(&placement)), "another width");
+        let other = parse_order(&problem, "MP0/MN0 MP1'/MN1", 4).unwrap();
+        assert!(!same_placement(&problem, &other, &cut_of(&placement)), "another flip");
+        let empty = parse_order(&problem, "MP0/- -/MN0 MP1/MN1", 4).unwrap();
+        assert_eq!(empty.slots, vec![(0, 1, false), (1, 0, false), (2, 2, false), (3, 2, false)]);
+    }
+
+    #[test]
+    fn order_that_names_no_placement_refused() {
+        let problem = two_inverters();
+        let refused = |order: &str| parse_order(&problem, order, 4).unwrap_err().message;
+        assert!(refused("MP0/MN0 MP1/MX9").contains("no device MX9"));
+        assert!(refused("MP0/MN0 MP1/MN1 MP0/-").contains("MP0 stands twice"));
+        assert!(refused("MP0/MN0").contains("MN1 is missing"));
+        assert!(refused("MN0/MP0 MP1/MN1").contains("wrong strip"));
+        assert!(refused("MP0/MN1 MP1/MN0").contains("two gate nets"));
+        assert!(refused("MP0/MN0 MP1MN1").contains("is not PMOS/NMOS"));
+        assert!(refused("MP0/MN0 -/- MP1/MN1").contains("is empty"));
+        assert!(parse_order(&problem, "MP0/MN0 MP1/MN1", 0).unwrap_err().message.contains("names no placement of T"));
     }
 
     #[test]

@@ -397,7 +397,8 @@ pub fn node_name(layer: NodeLayer, x: usize, r: usize) -> String {
     format!("{}_x{}_r{}", if layer == NodeLayer::Metal1 { "m1" } else { "m2" }, x, r)
 }
 
-/// Write the routing model of a placed cell.
+/// Write the routing model of a placed cell. Without access points it is a relaxation of the
+/// full model: the same rows less those of the pins' reserved vias and runs.
 pub fn model(
     problem: &Problem,
     grid: &Grid,
@@ -405,6 +406,7 @@ pub fn model(
     spaces: (i64, i64, i64),
     m2_bound: usize,
     margin: Option<usize>,
+    access_points: bool,
 ) -> Result<(Model, Vec<String>)> {
     let (m1_space, m2_space, via_space) = spaces;
     let signal: BTreeSet<String> = grid.terminals.iter().map(|t| t.net.clone()).filter(|n| !Problem::is_supply(n)).collect();
@@ -470,7 +472,7 @@ pub fn model(
             continue;
         }
         let terms: Vec<&Terminal> = grid.terminals.iter().filter(|t| &t.net == net).collect();
-        let is_port = ports.contains(net);
+        let is_port = access_points && ports.contains(net);
         if terms.len() < 2 && !is_port {
             continue;
         }
@@ -964,7 +966,7 @@ mod tests {
         let fp = Footprints::new(&stack, &rules).unwrap();
         let grid = Grid::new(&problem, &stack, &placement, 480, 0).unwrap();
         let spaces = (180, 210, 220);
-        let (m, nets) = model(&problem, &grid, &fp, spaces, 4, Some(1)).unwrap();
+        let (m, nets) = model(&problem, &grid, &fp, spaces, 4, Some(1), true).unwrap();
         let hint = crate::hint::hint(&problem, &grid, &fp, spaces, 4, Some(1), &m, &nets).expect("an inverter routes");
         assert_eq!(hint.congested, 0);
         let values = hint.values;
@@ -981,7 +983,7 @@ mod tests {
         let (rules, _) = crate::stack::tests::kit();
         let fp = Footprints::new(&stack, &rules).unwrap();
         let grid = Grid::new(&problem, &stack, &placement, 480, 0).unwrap();
-        let (m, nets) = model(&problem, &grid, &fp, (180, 210, 220), 4, Some(1)).unwrap();
+        let (m, nets) = model(&problem, &grid, &fp, (180, 210, 220), 4, Some(1), true).unwrap();
         let values = crate::hint::hint(&problem, &grid, &fp, (180, 210, 220), 4, Some(1), &m, &nets).expect("an inverter routes").values;
         let routing = decode(&grid, &m, &nets, &values).unwrap();
         for (net, route) in &routing.nets {
@@ -998,7 +1000,7 @@ mod tests {
         let (rules, _) = crate::stack::tests::kit();
         let fp = Footprints::new(&stack, &rules).unwrap();
         let grid = Grid::new(&problem, &stack, &placement, 480, 0).unwrap();
-        let (m, nets) = model(&problem, &grid, &fp, (180, 210, 220), bound, Some(1)).unwrap();
+        let (m, nets) = model(&problem, &grid, &fp, (180, 210, 220), bound, Some(1), true).unwrap();
         let hint = crate::hint::hint(&problem, &grid, &fp, (180, 210, 220), bound, Some(1), &m, &nets).unwrap();
         assert_eq!(hint.congested, 0);
         (m, hint.values, grid)

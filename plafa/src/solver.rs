@@ -15,6 +15,8 @@ pub struct Runner {
     pub limits: PathBuf,
     /// effort of every solve so far, answered or not
     pub spent: std::sync::Arc<std::sync::Mutex<f64>>,
+    /// the most that every solve of one cell may spend together
+    pub cap: Option<f64>,
 }
 
 #[derive(Debug, Clone)]
@@ -67,6 +69,10 @@ impl Runner {
         hint: Option<&BTreeMap<String, i64>>,
         limit_is_outcome: bool,
     ) -> Result<(Outcome, Option<Solution>)> {
+        let left = self.cap.map(|cap| cap - *self.spent.lock().unwrap());
+        if let Some(left) = left.filter(|&l| l <= 0.0) {
+            return Err(self.spent_out(left));
+        }
         std::fs::write(file, model.to_lp()).map_err(|e| Error::new(format!("{}: {}", file.display(), e)))?;
         let out = file.with_extension("json");
         let _ = std::fs::remove_file(&out);
@@ -82,6 +88,9 @@ impl Runner {
             .arg(&self.limits)
             .arg("--out")
             .arg(&out);
+        if let Some(left) = left {
+            command.arg("--cap").arg(format!("{}", left));
+        }
         if let Some(hint) = hint {
             let path = file.with_extension("hint.json");
             let text = serde_json::to_string(hint).map_err(|e| Error::new(e.to_string()))?;
@@ -98,8 +107,13 @@ impl Runner {
             let effort = line.split_whitespace().find_map(|w| w.strip_prefix("effort=")).and_then(|e| e.parse::<f64>().ok());
             *self.spent.lock().unwrap() += effort.unwrap_or(0.0);
         }
+        let left = self.cap.map(|cap| cap - *self.spent.lock().unwrap());
+        if let Some(left) = left.filter(|&l| l < 0.0) {
+            return Err(self.spent_out(left));
+        }
         match result.status.code() {
             Some(0) => {}
+            Some(6) => return Err(self.spent_out(left.unwrap_or(0.0))),
             Some(2) => {
                 println!("  solve: {} is infeasible", file.display());
                 return Ok((Outcome::Infeasible, None));
@@ -118,6 +132,27 @@ impl Runner {
             }
         }
         Ok((Outcome::Solved, Some(read_solution(&out, model)?)))
+    }
+
+    /// The build's error once the cap is spent, `left` being the cap less the effort so far.
+    fn spent_out(&self, left: f64) -> Error {
+        let cap = self.cap.unwrap_or(0.0);
+        Error::new(format!("effort cap spent: {:.4} units over every solve against a cap of {}", cap - left, cap))
+    }
+}
+
+/// The effort cap of one cell from the [cap] table of the limits file; every built cell needs one.
+pub fn cap_of(limits: &Path, cell: &str) -> Result<f64> {
+    let file = limits.display().to_string();
+    let text = std::fs::read_to_string(limits).map_err(|e| Error::new(format!("{}: {}", file, e)))?;
+    let table: toml::Table = toml::from_str(&text).map_err(|e| Error::new(format!("{}: {}", file, e.message())))?;
+    let cap = table
+        .get("cap")
+        .and_then(|c| c.get(cell))
+        .ok_or_else(|| Error::new(format!("{}: no effort cap for {} in [cap]", file, cell)))?;
+    match cap.as_float().or_else(|| cap.as_integer().map(|i| i as f64)) {
+        Some(c) if c > 0.0 && c.is_finite() => Ok(c),
+        _ => Err(Error::new(format!("{}: the cap of {} is not a positive number", file, cell))),
     }
 }
 
@@ -185,6 +220,39 @@ mod tests {
     fn missing_variable_fails() {
         let e = read(r#"{"effort": 0.5, "limit": 2, "status": "OPTIMAL", "values": {"x": 1}}"#).unwrap_err();
         assert!(e.message.contains("lacks variable y"), "{}", e);
+    }
+
+    fn limits(text: &str) -> Result<f64> {
+        let path = std::env::temp_dir().join(format!("plafa_limits_{}_{}.toml", std::process::id(), text.len()));
+        std::fs::write(&path, text).unwrap();
+        let result = cap_of(&path, "C");
+        std::fs::remove_file(&path).unwrap();
+        result
+    }
+
+    #[test]
+    fn cap_of_a_cell() {
+        assert_eq!(limits("[cap]\nC = 12.5\n").unwrap(), 12.5);
+        assert_eq!(limits("[cap]\nC = 12\n").unwrap(), 12.0);
+        assert!(limits("[cap]\nD = 12\n").unwrap_err().message.contains("no effort cap for C"));
+        assert!(limits("[deterministic_time]\nC = 12\n").unwrap_err().message.contains("no effort cap"));
+        assert!(limits("[cap]\nC = 0\n").unwrap_err().message.contains("not a positive"));
+        assert!(limits("[cap]\nC = \"many\"\n").unwrap_err().message.contains("not a positive"));
+        assert!(limits("[cap\nC = 1\n").is_err());
+    }
+
+    #[test]
+    fn spent_cap_refuses_the_next_solve() {
+        let runner = Runner {
+            python: "/nonexistent/python".into(),
+            script: "solve.py".into(),
+            limits: "limits.toml".into(),
+            spent: std::sync::Arc::new(std::sync::Mutex::new(3.0)),
+            cap: Some(3.0),
+        };
+        let path = std::env::temp_dir().join(format!("plafa_cap_{}.lp", std::process::id()));
+        let e = runner.solve(&model(), &path, "route", "k", None).unwrap_err();
+        assert!(e.message.contains("effort cap spent: 3.0000 units") && e.message.contains("cap of 3"), "{}", e);
     }
 
     #[test]

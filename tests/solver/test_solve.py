@@ -68,6 +68,27 @@ def test_arrange_takes_the_best_found(tmp_path):
     assert "status=INFEASIBLE" in message
 
 
+def test_cap_below_the_limit_fails_as_cap(tmp_path):
+    # the same hard model stops at the cap, not at its own limit, and says so
+    message = failure(*solve(tmp_path, "split.lp", kind="route", limit="normal",
+                             extra=("--cap", "0.001")), 6)
+    assert "cap-left=0.001" in message
+    assert "effort cap ran out" in message
+
+
+def test_cap_above_the_limit_leaves_the_limit(tmp_path):
+    message = failure(*solve(tmp_path, "split.lp", kind="route", limit="tiny",
+                             extra=("--cap", "5")), 3)
+    assert "cap-left" not in message
+    assert "limit reached" in message
+
+
+def test_cap_not_positive_refused(tmp_path):
+    for cap in ("0", "-1", "nan"):
+        message = failure(*solve(tmp_path, "ties.lp", extra=("--cap", cap)), 5)
+        assert "cap" in message
+
+
 def test_garbled_fails(tmp_path):
     message = failure(*solve(tmp_path, "garbled.lp"), 4)
     assert "garbled.lp" in message
