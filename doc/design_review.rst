@@ -757,3 +757,113 @@ cell's end. Its findings are rows 20 to 25 of the table below.
      - low
      - The build refuses it.
      - ``build::tests::routing_values_of_a_description``.
+
+8. Review after pin access and the first adder
+==============================================
+
+Four cells were signed off alone and the core block routed in its first form.
+Probes then measured the cells against the kit's, in denser blocks and at
+narrower widths, and one reviewer read the changed plan. The findings are
+numbered as the plan numbers them and listed in the table below. Where the
+part is not built yet, the cover names its row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 29
+     - MUX2_TG_X1 and XOR2_TG_X1 came back at 11 sites on floors that are
+       not proofs, because the first arrangement's whole-grid model reached
+       its limit and stopped the build where a later arrangement routed.
+     - high
+     - After the windows fail, the whole grid is solved first without
+       access points, a relaxation whose infeasibility proves the placement
+       unroutable. A placement known to need more than its limit is cut by
+       the description (finding 34).
+     - ``build::tests::relaxation_refutes_facing_contacts_of_two_nets`` and
+       ``build::tests::full_model_refutes_what_the_relaxation_routes`` on
+       small placements, and the rebuilt cells' widths and cuts in the
+       generation report.
+   * - 30
+     - FA_SRPL_X1's router ends short at the row-0 contacts of its pass
+       network, because an NMOS of at most 0.61 um holds its contacts on one
+       Metal1 row.
+     - high
+     - The second row set, with two contact rows for a 0.74 um NMOS, is
+       built first for FA_SRPL_X1.
+     - Not built: ``todo:plafa:second_row_set`` and
+       ``todo:cell:FA_SRPL_X1``.
+   * - 31
+     - The core block fills 7% of its core, too sparse to test pin access,
+       and the cells' own Metal2 took 13 of FA_MIR_X1's 18 tracks in a
+       ripple adder that failed global routing on Metal2 and Metal3 alone.
+     - medium
+     - A wide form of the core block at 60% or more, and each cell's Metal2
+       tracks in the generation report.
+     - The generation report gives the signal Metal2 tracks of every cell.
+       The wide form is not built: ``todo:block:core_wide``.
+   * - 32
+     - FA_MIR_X1's CI to CO is 1.04 to 1.09 times the kit chain's, and no
+       row held the carry path.
+     - high
+     - A locked carry row for each adder; the row set is chosen by the
+       specification rows first.
+     - The locked rows are in ``signoff/core.limits.toml``; their benches
+       are not built: ``core:spec:fa_mir_carry`` and
+       ``core:spec:fa_srpl_carry``.
+   * - 33
+     - A cell that tries three placements spends three times its windowed,
+       relaxation and whole-grid limits, so the limits table no longer
+       bounds generation.
+     - high
+     - One effort cap a cell over every try, in the ``[cap]`` table of
+       ``solver/limits.toml``. Every solve is given at most what is left of
+       the cap, and the build fails when it is spent. The caps are summed
+       against the generation row of the CI budget.
+     - ``tests/plafa/test_build_limits.py`` (a cap one unit short of what
+       CGEN_X1 spends fails, half a unit over passes, a missing cap
+       fails), ``solver::tests::spent_cap_refuses_the_next_solve``, the
+       cap tests of ``tests/solver/test_solve.py`` and the caps table of
+       the generation report.
+   * - 34
+     - If a whole-grid limit only cut its placement, the next arrangement
+       would route and CI pass with no trace outside the generation report.
+     - medium
+     - A limit fails the build. A placement known to be hard is cut by the
+       description, named by its column order with the effort it reached,
+       and each such cut is a pending row ``todo:unproved:CELL``.
+     - ``place::tests::order_that_names_no_placement_refused``,
+       ``tests/plafa/test_build_limits.py`` (a cut that names no placement
+       of the cell fails, and so does one the build never reaches), and
+       the placements-cut table of the generation report
+       (``test_placement_cut_unproved``).
+   * - 35
+     - The carry-generate fault's entry named the bench, not one of its
+       rows.
+     - medium
+     - The entry says ``fails = "spec:cgen_ci_lead"``.
+     - Not built: ``todo:fault:cgen_swap``, which comes with the cgen_lead
+       bench.
+   * - 36
+     - The release configuration would include the locked core rows
+       without declaring their benches, and one adder bench for both adders
+       could not run while FA_SRPL_X1 has no layout.
+     - medium
+     - The benches are declared in one unlocked file that both
+       configurations include, and each adder has its own bench.
+     - Not built: ``core:spec:*`` rows, ``todo:bench:paper_fa_mir`` and
+       ``todo:bench:paper_fa_srpl``.
+   * - 37
+     - The Liberty counts the cell's VDD only, so XOR2_TG_X1 shows fall
+       energies down to -2.7 fJ, and no arc has the unconditional default
+       arc that the kit's Liberty has.
+     - medium
+     - The driver-power bench counts input energy, and every arc also gets
+       a default arc at its slowest side state.
+     - Not built: ``todo:char:default_arcs`` and
+       ``todo:bench:driver_power``.

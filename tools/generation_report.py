@@ -41,12 +41,16 @@ PLAFA_FORMS = [
         re.compile(r"placement model (\d+) variables, (\d+) rows \(attempt (\d+)\)")]),
     ("width", re.compile(r"width from the placement model "), [
         re.compile(r"width from the placement model (\d+) sites, drawn (\d+) sites")]),
+    ("order", re.compile(r"column order "), [
+        re.compile(r"column order (\S+(?: \S+)*)")]),
     ("crossings", re.compile(r"crossings:"), [
         re.compile(r"crossings: largest (\d+) nets and supply straps at boundary (\d+) "
                    r"against (\d+) Metal1 rows")]),
     ("routing", re.compile(r"routing model over "), [
         re.compile(r"routing model over windows of (\d+) columns: (\d+) variables, (\d+) rows"),
         re.compile(r"routing model over the whole grid: (\d+) variables, (\d+) rows")]),
+    ("relaxation", re.compile(r"routing relaxation "), [
+        re.compile(r"routing relaxation over the whole grid, no access points: (\d+) variables, (\d+) rows")]),
     ("router", re.compile(r"negotiated-congestion router:"), [
         re.compile(r"negotiated-congestion router: routed with seed (\d+) in (\d+) iterations, "
                    r"handed to the model as a hint that breaks (\d+) of its rows"),
@@ -56,8 +60,13 @@ PLAFA_FORMS = [
         re.compile(r"negotiated-congestion router: no net order routed every net, "
                    r"the model is solved without a hint")]),
     ("retry", re.compile(r"retry "), [
-        re.compile(r"retry (\d+): placement above is unroutable over the whole grid, "
-                   r"excluded with its flip twins and its mirror image")]),
+        re.compile(r"retry (\d+): placement above is proved unroutable by "
+                   r"(the relaxation without access points|the whole grid with access points), "
+                   r"excluded with its flip twins and its mirror image"),
+        re.compile(rf"retry (\d+): placement above is cut by the description, unproved: (.+) "
+                   rf"\(its whole grid reached ({NUMBER}) units\)")]),
+    ("cap", re.compile(r"effort \S+ units over every try"), [
+        re.compile(rf"effort ({NUMBER}) units over every try against a cap of ({NUMBER})")]),
     ("horizontal", re.compile(r"horizontal Metal2 "), [
         re.compile(r"horizontal Metal2 (\d+) of (\d+) track pitches")]),
     ("signal", re.compile(r"signal Metal2 "), [
@@ -70,14 +79,16 @@ PLAFA_FORMS = [
 ]
 
 SOLVE_LINE = re.compile(r"  solve: (.*)")
-SOLVE = re.compile(r"(\S+) kind=(\S+) status=(\S+) effort=(\S+) limit=(\S+) \(deterministic time\)")
+SOLVE = re.compile(r"(\S+) kind=(\S+) status=(\S+) effort=(\S+) limit=(\S+)(?: cap-left=(\S+))? "
+                   r"\(deterministic time\)")
 SOLVE_END = re.compile(r"(\S+) (is infeasible|reached its limit)")
-MODEL_FILE = re.compile(r"(place|arrange|route|whole)_(\d+)(?:_repair_(\d+))?\.lp")
+MODEL_FILE = re.compile(r"(place|arrange|route|relax|whole)_(\d+)(?:_repair_(\d+))?\.lp")
 FEWEST = re.compile(r"(\S+)\s+fewest\s+(.*)")
 FEWEST_VALUES = re.compile(r"(\d+)\s+(\S.*)")
 
 # limit key prefix of each solve role
-KEY_PREFIX = {"place": "place", "arrange": "arrange", "window": "route", "whole": "whole", "repair": "repair"}
+KEY_PREFIX = {"place": "place", "arrange": "arrange", "window": "route", "relax": "relax", "whole": "whole",
+              "repair": "repair"}
 
 
 # ----------------------------------------------------------------------------
@@ -104,7 +115,7 @@ class Solve:
         return self.status
 
     def model_text(self):
-        scope = "windows" if self.scope == "route" else "whole grid"
+        scope = {"route": "windows", "relax": "relaxation"}.get(self.scope, "whole grid")
         return f"{scope}, repair {self.repair}" if self.role == "repair" else scope
 
 
@@ -126,10 +137,14 @@ class Attempt:
     rows: int
     crossings: tuple | None = None
     width: tuple | None = None
+    order: str | None = None
     place_solves: list = field(default_factory=list)
     arrange_solves: list = field(default_factory=list)
     models: list = field(default_factory=list)
     retry: int | None = None
+    # what cut the placement: a proof, or the description with the effort its whole grid reached
+    cut_by: str | None = None
+    unproved: tuple | None = None
 
 
 @dataclass
@@ -142,6 +157,7 @@ class CellLog:
     signal: tuple | None = None
     summary: dict | None = None
     fewest: tuple | None = None
+    cap: tuple | None = None
 
     @property
     def route_solves(self):
@@ -244,6 +260,11 @@ class LogReader:
                 raise self.fail(line, f"second width line in attempt {attempt.number}")
             attempt.width = (int(values[0]), int(values[1]))
 
+        elif form == "order":
+            if attempt.order:
+                raise self.fail(line, f"second column order line in attempt {attempt.number}")
+            attempt.order = values[0]
+
         elif form == "crossings":
             if attempt.crossings:
                 raise self.fail(line, f"second crossings line in attempt {attempt.number}")
@@ -254,6 +275,10 @@ class LogReader:
             scope = "windows" if index == 0 else "whole grid"
             variables, rows = (values[1], values[2]) if index == 0 else values
             attempt.models.append(RoutingModel(line, scope, int(variables), int(rows)))
+
+        elif form == "relaxation":
+            self.close_model(attempt)
+            attempt.models.append(RoutingModel(line, "relaxation", int(values[0]), int(values[1]), "not run"))
 
         elif form == "router":
             model = attempt.models[-1] if attempt.models else None
@@ -270,6 +295,16 @@ class LogReader:
             if int(values[0]) != attempt.number + 1:
                 raise self.fail(line, f"retry {values[0]} in attempt {attempt.number}")
             attempt.retry = int(values[0])
+            if index == 0:
+                attempt.cut_by = values[1]
+            else:
+                attempt.cut_by = "the description, unproved"
+                attempt.unproved = (values[1], number(values[2], "effort reached", self.path, line))
+
+        elif form == "cap":
+            if log.cap is not None:
+                raise self.fail(line, "second effort cap line")
+            log.cap = (number(values[0], "effort", self.path, line), number(values[1], "cap", self.path, line))
 
         elif form in ("horizontal", "signal"):
             if getattr(log, form) is not None:
@@ -310,7 +345,9 @@ class LogReader:
         match = SOLVE.fullmatch(rest)
         if not match:
             raise self.fail(line, f"solve line does not parse: {rest.strip()}")
-        path, kind, status, effort, limit = match.groups()
+        path, kind, status, effort, limit, left = match.groups()
+        if left is not None:
+            number(left, "cap left", self.path, line)
         if not log.attempts:
             raise self.fail(line, "solve line before any placement model line")
         attempt = log.attempts[-1]
@@ -319,7 +356,8 @@ class LogReader:
         if not name:
             raise self.fail(line, f"model file {path} is neither place_, arrange_, route_ nor whole_")
         scope, count, repair = name[1], int(name[2]), name[3]
-        role = "repair" if repair else {"place": "place", "arrange": "arrange", "route": "window", "whole": "whole"}[scope]
+        roles = {"place": "place", "arrange": "arrange", "route": "window", "relax": "relax", "whole": "whole"}
+        role = "repair" if repair else roles[scope]
         wanted = scope if scope in ("place", "arrange") else "route"
         if kind != wanted or (repair and scope in ("place", "arrange")):
             raise self.fail(line, f"kind={kind} for model file {Path(path).name}")
@@ -363,11 +401,13 @@ class LogReader:
         self.close_model(attempt)
         if attempt.width is None:
             raise self.fail(attempt.line, f"attempt {attempt.number} has no width line")
-        if attempt.crossings is None:
+        if attempt.crossings is None and attempt.unproved is None:
             raise self.fail(attempt.line, f"attempt {attempt.number} has no crossings line")
         if len(attempt.place_solves) != 1:
             raise self.fail(attempt.line, f"attempt {attempt.number} has {len(attempt.place_solves)} "
                                           "placement solve lines, not one")
+        if attempt.order is None:
+            raise self.fail(attempt.line, f"attempt {attempt.number} has no column order line")
         if len(attempt.arrange_solves) != 1:
             raise self.fail(attempt.line, f"attempt {attempt.number} has {len(attempt.arrange_solves)} "
                                           "arrangement solve lines, not one")
@@ -382,6 +422,7 @@ class LogReader:
             ("horizontal", "horizontal Metal2"),
             ("signal", "signal Metal2"),
             ("fewest", "fewest access tracks"),
+            ("cap", "effort cap"),
         ]
         for name, what in missing:
             if getattr(log, name) is None:
@@ -418,14 +459,29 @@ def read_limits(path):
         table = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise ReportError(f"{path}: {error}")
-    limits = table.get("deterministic_time")
-    if not isinstance(limits, dict) or not limits:
-        raise ReportError(f"{path}: no [deterministic_time] table of limits")
-    for key, value in limits.items():
-        if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                or not math.isfinite(value) or value <= 0:
-            raise error_at(path, key_line(text, key), f"limit {key} = {value!r} is not a positive number")
-    return {key: float(value) for key, value in limits.items()}
+    tables = []
+    for name, what in (("deterministic_time", "limits"), ("cap", "effort caps")):
+        values = table.get(name)
+        if not isinstance(values, dict) or not values:
+            raise ReportError(f"{path}: no [{name}] table of {what}")
+        for key, value in values.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value) or value <= 0:
+                raise error_at(path, key_line(text, key), f"{name} {key} = {value!r} is not a positive number")
+        tables.append({key: float(value) for key, value in values.items()})
+    return tables
+
+
+def check_caps(logs, caps, path):
+    """Every cell must have run under its cap in this table, and within it."""
+    for log in logs:
+        effort, cap = log.cap
+        if log.cell not in caps:
+            raise ReportError(f"{log.path}: no cap for {log.cell} in {path}")
+        if float(f"{caps[log.cell]:g}") != cap:
+            raise ReportError(f"{log.path}: cap {cap:g}, but {path} gives {log.cell} = {caps[log.cell]:g}")
+        if effort > cap:
+            raise ReportError(f"{log.path}: effort {effort:g} over the cap of {cap:g}")
 
 
 def limit_key(log, solve):
@@ -514,9 +570,11 @@ def cell_rows(logs):
         ("Routing model over the whole grid (variables / rows)", lambda log: model_size(log.last, "whole grid")),
         ("Router", lambda log: router_text(log.last)),
         ("Routing effort, every solve (units)", lambda log: figure(sum(s.effort for s in log.route_solves))),
+        ("Effort over every try / cap (units)", lambda log: f"{figure(log.cap[0])} / {whole(log.cap[1])}"),
         ("Retries", lambda log: str(log.summary["retries"])),
-        ("Placements found unroutable",
-         lambda log: str(sum(attempt.retry is not None for attempt in log.attempts))),
+        ("Placements proved unroutable",
+         lambda log: str(sum(attempt.retry is not None and attempt.unproved is None for attempt in log.attempts))),
+        ("Placements cut unproved", lambda log: str(sum(attempt.unproved is not None for attempt in log.attempts))),
         ("Horizontal Metal2 used / bound (pitches)", lambda log: "{} / {}".format(*log.horizontal)),
         ("Signal Metal2 tracks used / tracks", lambda log: "{} / {}".format(*log.signal)),
         ("Fewest access tracks (pins)", lambda log: f"{log.fewest[0]} ({' '.join(log.fewest[1])})"),
@@ -525,7 +583,7 @@ def cell_rows(logs):
     return [[name, *(value(log) for log in logs)] for name, value in figures]
 
 
-def report(logs, limits, limits_path, run, budget=None):
+def report(logs, limits, caps, limits_path, run, budget=None):
     logs = sorted(logs, key=lambda log: log.cell)
     lines = [
         ".. generated by tools/generation_report.py, do not edit",
@@ -540,9 +598,10 @@ def report(logs, limits, limits_path, run, budget=None):
     lines += paragraph(
         "Each cell is placed and routed by ``plafa build``, which solves its placement model and "
         "its routing models with CP-SAT under the work limits of ``solver/limits.toml``. A routing "
-        "model is first built over windows of a few columns around each net and, where that finds "
-        "no routing, over the whole grid. A placement that is unroutable over the whole grid is "
-        "excluded and the cell is placed again. The access tracks of every pin are counted from "
+        "model is first built over windows of a few columns around each net. Where that finds no "
+        "routing, the whole grid is solved first without access points, a relaxation whose "
+        "infeasibility proves the placement unroutable, and then with them. A placement proved "
+        "unroutable, or cut by the cell's description, is excluded and the cell is placed again. The access tracks of every pin are counted from "
         "the cell's LEF by ``tools/access_tracks.py``. Effort is CP-SAT deterministic time, in "
         f"units. The figures below come from the build logs of {run}.")
 
@@ -553,7 +612,22 @@ def report(logs, limits, limits_path, run, budget=None):
         "was routed, and the routing effort is summed over every routing solve of every attempt.")
     lines += list_table(["Figure", *(log.cell for log in logs)], cell_rows(logs))
 
-    lines += section(2, "Routing models")
+    lines += section(2, "Placements cut")
+    lines += paragraph(
+        "Every placement that a build cut is listed below by its column order (PMOS/NMOS a column, "
+        "a flipped device marked with a prime), with what cut it. The relaxation is the routing "
+        "model over the whole grid without access points, so its infeasibility proves the placement "
+        "unroutable. A cut by the description is not a proof, so the width of its cell is not proved "
+        "least, and each such cut is a pending row.")
+    rows = [[log.cell, attempt.number, attempt.width[0], f"``{attempt.order}``", attempt.cut_by,
+             figure(attempt.unproved[1]) if attempt.unproved else "-"]
+            for log in logs for attempt in log.attempts if attempt.retry is not None]
+    if rows:
+        lines += list_table(["Cell", "Attempt", "Sites", "Column order", "Cut by", "Effort reached (units)"], rows)
+    else:
+        lines += paragraph("No build cut a placement.")
+
+    lines += section(3, "Routing models")
     lines += paragraph(
         "Every routing model built is listed below with the result of the negotiated-congestion "
         "router, whose routing is handed to the model as a hint, and the number of the model's "
@@ -562,7 +636,7 @@ def report(logs, limits, limits_path, run, budget=None):
             for log in logs for attempt in log.attempts for model in attempt.models]
     lines += list_table(["Cell", "Attempt", "Model", "Variables", "Rows", "Router", "Rows broken"], rows)
 
-    lines += section(3, "Routing solves")
+    lines += section(4, "Routing solves")
     lines += paragraph(
         "Every routing model solved by CP-SAT is listed below in the order of the log. A repair "
         "is the routing model with part of the metal held at the router's hint: first all but "
@@ -573,7 +647,7 @@ def report(logs, limits, limits_path, run, budget=None):
             for log in logs for solve in log.route_solves]
     lines += list_table(["Cell", "Attempt", "Model", "Effort (units)", "Limit (units)", "Status"], rows)
 
-    lines += section(4, "Limits")
+    lines += section(5, "Limits")
     lines += paragraph(
         f"The table below gives each limit of ``{limits_path}`` against the largest effort "
         "measured under it in these logs. A key that no solve in these logs used is marked "
@@ -588,9 +662,16 @@ def report(logs, limits, limits_path, run, budget=None):
             ratio = figure(limit / effort) if effort > 0 else "-"
             rows.append([f"``{key}``", whole(limit), figure(effort), ratio])
     lines += list_table(["Key", "Limit (units)", "Largest effort (units)", "Limit / effort"], rows)
-    total = sum(limits.values())
+    lines += paragraph(
+        "A cell may try several placements, and each try may spend its limits again, so each cell "
+        "also has one cap on the effort of every solve over every try. The table below gives each "
+        "cap against the effort the cell spent.")
+    rows = [[log.cell, whole(caps[log.cell]), figure(log.cap[0]), figure(caps[log.cell] / log.cap[0])]
+            for log in logs]
+    lines += list_table(["Cell", "Cap (units)", "Effort (units)", "Cap / effort"], rows)
+    total = sum(caps.values())
     minutes = total * SECONDS_PER_UNIT / 60
-    text = (f"The limits sum to {whole(total)} units, which is {minutes:.1f} "
+    text = (f"The caps sum to {whole(total)} units, which is {minutes:.1f} "
             f"minutes at {SECONDS_PER_UNIT} s a unit.")
     if budget is not None:
         verdict = "within" if minutes <= budget else "over"
@@ -623,7 +704,7 @@ def run(argv):
     if not args.logs:
         raise ReportError("no build logs given")
 
-    limits = read_limits(args.limits)
+    limits, caps = read_limits(args.limits)
     logs = []
     for path in args.logs:
         log = read_log(path)
@@ -632,8 +713,9 @@ def run(argv):
                 raise error_at(path, log.attempts[0].line, f"second log of {log.cell}, after {other.path}")
         logs.append(log)
     check_limits(logs, limits, args.limits)
+    check_caps(logs, caps, args.limits)
 
-    text = report(logs, limits, args.limits, args.run, args.budget)
+    text = report(logs, limits, caps, args.limits, args.run, args.budget)
     out = Path(args.out)
     try:
         out.parent.mkdir(parents=True, exist_ok=True)

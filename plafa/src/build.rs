@@ -45,6 +45,9 @@ pub struct Description {
     pub widen: Option<i64>,
     /// gate columns by which each net's routing window reaches past its terminals, at least one
     pub route_window: Option<usize>,
+    /// narrow PMOS free of the supplies take their poly pad at the rail, beside a lowered diffusion
+    #[serde(default)]
+    pub rail_pads: bool,
     /// placements known to need more than their limit, cut before they are solved
     #[serde(default)]
     pub unproved: Vec<Unproved>,
@@ -151,7 +154,12 @@ fn build_structural(
     real_names: &BTreeMap<String, String>,
 ) -> Result<(CellLayout, Report)> {
     let problem = Problem::new(subckt)?;
-    let stack = Stack::new(&rules, &template, subckt.devices[0].l_nm)?;
+    let mut stack = Stack::new(&rules, &template, subckt.devices[0].l_nm)?;
+    stack.rail_pads = description.rail_pads;
+    let rail: Vec<&str> = problem.devices.iter().filter(|d| stack.rail_pad(d)).map(|d| d.name.as_str()).collect();
+    if !rail.is_empty() {
+        println!("{}: pads at the rail beside lowered diffusion (PMOS up to {} nm): {}", cell, stack.rail_pad_max_width, rail.join(" "));
+    }
     for d in &problem.devices {
         let limit = if d.pmos { stack.pmos_max_width } else { stack.nmos_max_width };
         if d.width > limit || d.width < rules.nm("Act.a")? {

@@ -63,17 +63,24 @@ fn devices(
         for k in 0..cols.len() {
             let Some((d, _)) = pick(k) else { continue };
             let dev = &problem.devices[d];
+            let (y0, y1) = stack.diffusion_y(dev);
             let reach = |other: usize, toward_right: bool| -> i64 {
                 let ox = cols[other].x;
-                let near_edge = if toward_right { ox - half_l } else { ox + half_l };
-                let ow = problem.devices[pick(other).unwrap().0].width;
-                // the wider device stops Gat.d short of its neighbour's gate line
-                let back_off = if dev.width > ow { poly_to_activ(stack) } else { 0 };
-                if toward_right { near_edge - back_off } else { near_edge + back_off }
+                let neighbour = &problem.devices[pick(other).unwrap().0];
+                let (oy0, oy1) = stack.diffusion_y(neighbour);
+                // a diffusion reaching past its neighbour's stops Gat.d short of that gate line,
+                // and clear of the pad where the neighbour's pad is at the rail
+                let back_off = if stack.rail_pad(neighbour) && !stack.rail_pad(dev) {
+                    stack.rail_pad_clear()
+                } else if y0 < oy0 || y1 > oy1 {
+                    half_l + poly_to_activ(stack)
+                } else {
+                    half_l
+                };
+                if toward_right { ox - back_off } else { ox + back_off }
             };
             let x0 = if k > 0 && placement.shared[k - 1][s] { reach(k - 1, false) } else { cols[k].x - stack.end_diffusion };
             let x1 = if k + 1 < cols.len() && placement.shared[k][s] { reach(k + 1, true) } else { cols[k].x + stack.end_diffusion };
-            let (y0, y1) = if pmos { (stack.pmos_top - dev.width, stack.pmos_top) } else { (stack.nmos_bottom, stack.nmos_bottom + dev.width) };
             c.add(Layer::Activ, Rect::new(x0, y0, x1, y1), None);
         }
     }
@@ -83,19 +90,15 @@ fn devices(
         let mut y0 = i64::MAX;
         let mut y1 = i64::MIN;
         let pad_row = *pad_rows.get(&k).ok_or_else(|| Error::new(format!("no pad row for column {}", k)))?;
-        let pad_y = stack.rows[pad_row];
+        let pad_y = pad_centre(problem, stack, col, pad_row);
         let mut gate = None;
-        for (d, pmos) in [(col.nmos, false), (col.pmos, true)] {
+        for d in [col.nmos, col.pmos] {
             let Some((d, _)) = d else { continue };
             let dev = &problem.devices[d];
             gate = Some(dev.gate.clone());
-            if pmos {
-                y1 = y1.max(stack.pmos_top + stack.endcap);
-                y0 = y0.min(stack.pmos_top - dev.width - stack.endcap);
-            } else {
-                y0 = y0.min(stack.nmos_bottom - stack.endcap);
-                y1 = y1.max(stack.nmos_bottom + dev.width + stack.endcap);
-            }
+            let (d0, d1) = stack.diffusion_y(dev);
+            y0 = y0.min(d0 - stack.endcap);
+            y1 = y1.max(d1 + stack.endcap);
         }
         let gate = gate.ok_or_else(|| Error::new("empty gate column"))?;
         let half_pad = stack.pad / 2;
@@ -125,7 +128,10 @@ pub fn placed(
         .columns
         .iter()
         .enumerate()
-        .map(|(k, col)| (k, stack.pad_rows[col.pad_high as usize]))
+        .map(|(k, col)| {
+            let row = if crate::route::rail_column(problem, stack, col) { stack.rows.len() - 1 } else { stack.pad_rows[col.pad_high as usize] };
+            (k, row)
+        })
         .collect();
     devices(&mut c, problem, stack, template, placement, &pad_rows)?;
     let land_w = 2 * fp.contact_pad.0;
@@ -141,8 +147,16 @@ pub fn placed(
             *t.rows.first().ok_or_else(|| Error::new(format!("no contact row for {}", t.name)))?
         };
         let y = stack.rows[row];
-        c.add(Layer::Cont, at(t.x, y, half_cont), Some(&t.net));
-        c.add(Layer::Metal1, at(t.x, y, (land_w / 2, land_h / 2)), Some(&t.net));
+        let pad_y = if t.gate { gate_contact_y(problem, stack, placement, t.x, row) } else { y };
+        c.add(Layer::Cont, at(t.x, pad_y, half_cont), Some(&t.net));
+        if pad_y == y {
+            c.add(Layer::Metal1, at(t.x, y, (land_w / 2, land_h / 2)), Some(&t.net));
+        } else {
+            // a rail-side pad lands on the top row and the rail side only, wide enough for the area
+            let joined = at(t.x, pad_y, fp.contact_pad).union(&at(t.x, y, fp.contact_pad));
+            let half = ((m1_area + 2 * joined.height() - 1) / (2 * joined.height()) + 4) / 5 * 5;
+            c.add(Layer::Metal1, Rect::new(t.x - half.max(fp.contact_pad.0), joined.y0, t.x + half.max(fp.contact_pad.0), joined.y1), Some(&t.net));
+        }
     }
     let mut shapes = c.shapes;
     shapes.sort();
@@ -176,8 +190,9 @@ pub fn draw(
     let half_cont = (stack.contact / 2, stack.contact / 2);
     for (net, route) in &routing.nets {
         for &(x, r) in &route.contacts {
-            c.add(Layer::Cont, at(xs[x], rows[r], half_cont), Some(net));
-            c.add(Layer::Metal1, at(xs[x], rows[r], fp.contact_pad), Some(net));
+            let y = gate_contact_y(problem, stack, placement, xs[x], r);
+            c.add(Layer::Cont, at(xs[x], y, half_cont), Some(net));
+            c.add(Layer::Metal1, at(xs[x], rows[r], fp.contact_pad).union(&at(xs[x], y, fp.contact_pad)), Some(net));
         }
     }
     for (x, r, net) in &grid.fixed {
@@ -290,6 +305,23 @@ pub fn draw(
     shapes.sort();
     shapes.dedup();
     Ok(CellLayout { name: subckt.name.clone(), width: w, height: h, shapes, pins })
+}
+
+/// Centre of a column's poly pad: its channel row, or the rail-side place above a lowered PMOS.
+fn pad_centre(problem: &Problem, stack: &Stack, column: &crate::place::Column, row: usize) -> i64 {
+    if row == stack.rows.len() - 1 && crate::route::rail_column(problem, stack, column) {
+        stack.rail_pad_y
+    } else {
+        stack.rows[row]
+    }
+}
+
+/// Height of a contact at x on a row: a gate's rail-side pad lies above the top row.
+fn gate_contact_y(problem: &Problem, stack: &Stack, placement: &Placement, x: i64, row: usize) -> i64 {
+    match placement.columns.iter().find(|c| c.x == x) {
+        Some(column) => pad_centre(problem, stack, column, row),
+        None => stack.rows[row],
+    }
 }
 
 fn poly_to_activ(stack: &Stack) -> i64 {
@@ -591,6 +623,55 @@ mod tests {
         let edge = kit_stack().edge();
         assert_eq!(abutted(edge), Vec::<String>::new());
         assert!(abutted(edge - 5).contains(&"Act.b".to_string()));
+    }
+
+    // PMOS for the rail-side pads: MP0, MP2, MP3 and MP4 keep off the supplies, MP1 has its source on VDD,
+    // n2 is an inner series node
+    const RAIL: &str = ".SUBCKT RAIL A B C D E Y Z VDD VSS\n*.PININFO A:I B:I C:I D:I E:I Y:O Z:O VDD:B VSS:B\n\
+        MP0 Y A n1 VDD sg13_lv_pmos w=840n l=130n\nMP1 n1 B VDD VDD sg13_lv_pmos w=840n l=130n\n\
+        MP2 Z C n1 VDD sg13_lv_pmos w=840n l=130n\nMP3 Y D n2 VDD sg13_lv_pmos w=840n l=130n\n\
+        MP4 n2 E Z VDD sg13_lv_pmos w=840n l=130n\nMN0 Y A VSS VSS sg13_lv_nmos w=420n l=130n\n.ENDS\n";
+
+    /// Rules broken by PMOS columns of the rail cell at the given pitches, every neighbour sharing.
+    fn broken_rail(pmos: &[(usize, bool)], pitches: &[i64]) -> Vec<String> {
+        let subckt = parse_cdl(RAIL, "rail.cdl").unwrap().remove(0);
+        let problem = Problem::new(&subckt).unwrap();
+        let mut stack = kit_stack();
+        stack.rail_pads = true;
+        let (rules, template) = kit();
+        let fp = Footprints::new(&stack, &rules).unwrap();
+        let mut x = 2 * stack.site;
+        let mut cols = Vec::new();
+        for (k, &p) in pmos.iter().enumerate() {
+            cols.push(Column { nmos: None, pmos: Some(p), pad_high: k % 2 == 1, x });
+            x += pitches.get(k).copied().unwrap_or(0);
+        }
+        let width = (x + 2 * stack.site) / stack.site * stack.site;
+        let placement = Placement { columns: cols, width, sites: width / stack.site, shared: vec![[false, true]; pmos.len() - 1] };
+        let terminals = crate::route::terminals(&problem, &stack, &placement);
+        let layout = placed(&subckt, &problem, &stack, &template, &fp, &placement, &terminals, rules.area_nm2("M1.d").unwrap()).unwrap();
+        let mut found: Vec<String> = crate::check::check(&layout, &|n: &str| rule_value(&rules, n)).unwrap().into_iter().map(|v| v.rule).collect();
+        found.sort();
+        found.dedup();
+        found
+    }
+
+    #[test]
+    fn rail_pad_beside_a_pmos_at_its_rail() {
+        // MP1 flipped ends on n1, MP0 flipped starts on n1: contacted, MP0's pad at the rail
+        let cols = [(1, true), (0, true)];
+        let g = gap(Gap::RailPadStep);
+        assert_eq!(broken_rail(&cols, &[g]), Vec::<String>::new());
+        assert!(broken_rail(&cols, &[g - 5]).contains(&"Act.c".to_string()));
+    }
+
+    #[test]
+    fn rail_pads_side_by_side_at_and_past_gat_b() {
+        // MP3 unflipped ends on n2, MP4 unflipped starts on n2: an inner node, both pads at the rail
+        let cols = [(3, false), (4, false)];
+        let g = gap(Gap::PadSameRow);
+        assert_eq!(broken_rail(&cols, &[g]), Vec::<String>::new());
+        assert!(broken_rail(&cols, &[g - 5]).contains(&"Gat.b".to_string()));
     }
 
     /// Shapes of a case file: `LAYER x0 y0 x1 y1 NET`, or `reserved LAYER ...` for a held place.

@@ -425,7 +425,7 @@ fn rows(problem: &Problem, stack: &Stack, cuts: &[Cut], min_sites: i64) -> (Mode
             let strip: Vec<&Device> = devices.iter().filter(|d| d.pmos == pmos).collect();
             let step = m.bin(&format!("share_step_{}_k{}", tag, k));
             for a in &strip {
-                for b in strip.iter().filter(|b| b.width != a.width) {
+                for b in strip.iter().filter(|b| stack.diffusion_y(b) != stack.diffusion_y(a)) {
                     m.row(
                         &format!("share_step_{}_{}_{}_k{}", tag, a.name, b.name, k),
                         &[
@@ -440,6 +440,29 @@ fn rows(problem: &Problem, stack: &Stack, cuts: &[Cut], min_sites: i64) -> (Mode
                         -2,
                     );
                 }
+            }
+
+            // and beside a rail-side pad the other diffusion stops clear of the pad
+            if strip.iter().any(|d| stack.rail_pad(d)) {
+                let rail_step = m.bin(&format!("share_rail_step_{}_k{}", tag, k));
+                for a in &strip {
+                    for b in strip.iter().filter(|b| stack.rail_pad(a) != stack.rail_pad(b)) {
+                    m.row(
+                        &format!("share_rail_step_{}_{}_{}_k{}", tag, a.name, b.name, k),
+                        &[
+                            (1, rail_step),
+                            (-1, y[a.index][k][0]),
+                            (-1, y[a.index][k][1]),
+                            (-1, y[b.index][k + 1][0]),
+                            (-1, y[b.index][k + 1][1]),
+                            (-1, sh),
+                        ],
+                        Sense::Ge,
+                        -2,
+                    );
+                    }
+                }
+                m.row(&format!("gap_Cnt_e_rail_step_{}_k{}", tag, k), &[(1, p), (-stack.gap(Gap::RailPadStep), rail_step)], Sense::Ge, 0);
             }
 
             m.row(&format!("gap_Gat_b_shared_{}_k{}", tag, k), &[(1, p), (-stack.gap(Gap::SharedBare), sh)], Sense::Ge, 0);
@@ -470,21 +493,31 @@ fn rows(problem: &Problem, stack: &Stack, cuts: &[Cut], min_sites: i64) -> (Mode
     for k in 0..k_max {
         pad.push(m.bin(&format!("pad_high_k{}", k)));
     }
+    // a column whose PMOS takes its pad at the rail has none in the channel
+    let rail: Vec<Vec<(i64, usize)>> = (0..k_max)
+        .map(|k| devices.iter().filter(|d| stack.rail_pad(d)).flat_map(|d| [(1, y[d.index][k][0]), (1, y[d.index][k][1])]).collect())
+        .collect();
     for k in 0..k_max.saturating_sub(1) {
         let same = m.bin(&format!("pad_same_row_k{}", k));
-        m.row(
-            &format!("pad_same_high_k{}", k),
-            &[(1, same), (-1, pad[k]), (-1, pad[k + 1]), (-1, col[k + 1])],
-            Sense::Ge,
-            -2,
-        );
-        m.row(&format!("pad_same_low_k{}", k), &[(1, same), (1, pad[k]), (1, pad[k + 1]), (-1, col[k + 1])], Sense::Ge, 0);
+        let mut high = vec![(1, same), (-1, pad[k]), (-1, pad[k + 1]), (-1, col[k + 1])];
+        let mut low = vec![(1, same), (1, pad[k]), (1, pad[k + 1]), (-1, col[k + 1])];
+        high.extend(rail[k].iter().chain(&rail[k + 1]).copied());
+        low.extend(rail[k].iter().chain(&rail[k + 1]).copied());
+        m.row(&format!("pad_same_high_k{}", k), &high, Sense::Ge, -2);
+        m.row(&format!("pad_same_low_k{}", k), &low, Sense::Ge, 0);
         m.row(
             &format!("gap_Gat_b_pad_row_k{}", k),
             &[(1, pitch[k]), (-stack.gap(Gap::PadSameRow), same)],
             Sense::Ge,
             0,
         );
+        if !rail[k].is_empty() {
+            let both = m.bin(&format!("pad_both_rail_k{}", k));
+            let mut t = vec![(1, both)];
+            t.extend(rail[k].iter().chain(&rail[k + 1]).map(|&(c, v)| (-c, v)));
+            m.row(&format!("pad_both_rail_k{}", k), &t, Sense::Ge, -1);
+            m.row(&format!("gap_Gat_b_rail_pads_k{}", k), &[(1, pitch[k]), (-stack.gap(Gap::PadSameRow), both)], Sense::Ge, 0);
+        }
     }
 
     // width in sites

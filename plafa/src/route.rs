@@ -90,6 +90,11 @@ pub fn rect_at(x: i64, y: i64, half: (i64, i64)) -> Rect {
     Rect::new(x - half.0, y - half.1, x + half.0, y + half.1)
 }
 
+/// A column whose PMOS takes its pad at the rail.
+pub fn rail_column(problem: &Problem, stack: &Stack, column: &crate::place::Column) -> bool {
+    column.pmos.is_some_and(|(d, _)| stack.rail_pad(&problem.devices[d]))
+}
+
 /// Diffusion and gate terminals of a placement.
 pub fn terminals(problem: &Problem, stack: &Stack, placement: &Placement) -> Vec<Terminal> {
     let cols = &placement.columns;
@@ -97,8 +102,9 @@ pub fn terminals(problem: &Problem, stack: &Stack, placement: &Placement) -> Vec
     for (k, c) in cols.iter().enumerate() {
         let gate = [c.nmos, c.pmos].into_iter().flatten().next().map(|(d, _)| problem.devices[d].gate.clone());
         if let Some(net) = gate {
-            // the routing model picks the pad row within what the column pitches allow
-            let rows = stack.pad_rows.to_vec();
+            // the routing model picks the pad row within what the column pitches allow;
+            // a rail-side pad joins the top row
+            let rows = if rail_column(problem, stack, c) { vec![stack.rows.len() - 1] } else { stack.pad_rows.to_vec() };
             out.push(Terminal { net, x: c.x, rows, gate: true, pmos: false, name: format!("gate_k{}", k) });
         }
     }
@@ -115,7 +121,7 @@ pub fn terminals(problem: &Problem, stack: &Stack, placement: &Placement) -> Vec
                 out.push(Terminal {
                     net: left.to_string(),
                     x: cols[k].x - stack.end_contact,
-                    rows: stack.contact_rows(pmos, dev.width),
+                    rows: stack.contact_rows_in(pmos, stack.diffusion_y(dev)),
                     gate: false,
                     pmos,
                     name: format!("{}_k{}_left", if pmos { "P" } else { "N" }, k),
@@ -123,10 +129,11 @@ pub fn terminals(problem: &Problem, stack: &Stack, placement: &Placement) -> Vec
             }
             if shared_right {
                 let other = &problem.devices[pick(k + 1).unwrap().0];
+                let (a, b) = (stack.diffusion_y(dev), stack.diffusion_y(other));
                 out.push(Terminal {
                     net: right.to_string(),
                     x: (cols[k].x + cols[k + 1].x) / 2 / 5 * 5,
-                    rows: stack.contact_rows(pmos, dev.width.min(other.width)),
+                    rows: stack.contact_rows_in(pmos, (a.0.max(b.0), a.1.min(b.1))),
                     gate: false,
                     pmos,
                     name: format!("{}_k{}_shared", if pmos { "P" } else { "N" }, k),
@@ -135,7 +142,7 @@ pub fn terminals(problem: &Problem, stack: &Stack, placement: &Placement) -> Vec
                 out.push(Terminal {
                     net: right.to_string(),
                     x: cols[k].x + stack.end_contact,
-                    rows: stack.contact_rows(pmos, dev.width),
+                    rows: stack.contact_rows_in(pmos, stack.diffusion_y(dev)),
                     gate: false,
                     pmos,
                     name: format!("{}_k{}_right", if pmos { "P" } else { "N" }, k),
@@ -195,6 +202,7 @@ impl Grid {
         let cols = &placement.columns;
         let narrow = (0..cols.len().saturating_sub(1))
             .filter(|&k| cols[k + 1].x - cols[k].x < stack.gap(crate::stack::Gap::PadSameRow))
+            .filter(|&k| !rail_column(problem, stack, &cols[k]) && !rail_column(problem, stack, &cols[k + 1]))
             .map(|k| (k, k + 1))
             .collect();
         let columns = cols.iter().map(|c| c.x).collect();

@@ -3,6 +3,7 @@
 // ============================================================================
 
 use crate::error::{Error, Result};
+use crate::place::{Device, Problem};
 use crate::rules::Rules;
 use crate::template::Template;
 
@@ -23,6 +24,8 @@ pub enum Gap {
     PadClear,
     /// two gate columns whose pads sit in one row
     PadSameRow,
+    /// shared diffusion between a PMOS with its pad at the rail and one without
+    RailPadStep,
 }
 
 /// Every length the drawing and the models share, in nanometres.
@@ -51,12 +54,19 @@ pub struct Stack {
     /// gate centre to the end of a contacted diffusion
     pub end_diffusion: i64,
     pub endcap: i64,
+    /// PMOS narrower than the rail-side limit and free of the supplies take their pad at the rail
+    pub rail_pads: bool,
+    /// centre of a rail-side pad and its contact, the top of the PMOS under it, its widest device
+    pub rail_pad_y: i64,
+    pub rail_pad_top: i64,
+    pub rail_pad_max_width: i64,
     // spacing values used by the gap function
     gat_b: i64,
     gat_d: i64,
     act_b: i64,
     act_c: i64,
     cnt_f: i64,
+    cnt_e: i64,
 }
 
 fn round_up(value: i64, grid: i64) -> i64 {
@@ -109,6 +119,16 @@ impl Stack {
             return Err(Error::new("the two pad rows are closer than Gat.b"));
         }
 
+        // rail-side PMOS pad: its Metal1 at M1.b below the VDD rail, the diffusion Cnt.e and Gat.d below the pad
+        let gat_d = rules.nm("Gat.d")?;
+        let rail_pad_y = top_rail - m1_b - cnt_a / 2;
+        let rail_pad_top = (rail_pad_y - cnt_a / 2 - cnt_e).min(rail_pad_y - pad / 2 - gat_d);
+        let rail_pad_max_width = rail_pad_top - (high + cnt_a / 2 + cnt_e);
+        let tie = template.tie.vdd_activ[0];
+        if tie - (rail_pad_y + pad / 2) < gat_d || tie - (rail_pad_y + cnt_a / 2) < cnt_e {
+            return Err(Error::new("a rail-side pad comes within Gat.d or Cnt.e of the VDD tie"));
+        }
+
         let end_contact = gate_length / 2 + cnt_f + cnt_a / 2;
         Ok(Stack {
             gate_length,
@@ -130,11 +150,16 @@ impl Stack {
             end_contact,
             end_diffusion: round_up(end_contact + cnt_a / 2 + cnt_c, grid),
             endcap: rules.nm("Gat.c")?,
+            rail_pads: false,
+            rail_pad_y,
+            rail_pad_top,
+            rail_pad_max_width,
             gat_b: rules.nm("Gat.b")?,
-            gat_d: rules.nm("Gat.d")?,
+            gat_d,
             act_b: rules.nm("Act.b")?,
             act_c: rules.nm("Act.c")?,
             cnt_f,
+            cnt_e,
         })
     }
 
@@ -149,6 +174,7 @@ impl Stack {
             Gap::HalfEmpty => self.end_diffusion + (self.act_b + 1) / 2,
             Gap::PadClear => self.pad / 2 + self.gat_b + l / 2,
             Gap::PadSameRow => self.pad + self.gat_b,
+            Gap::RailPadStep => l / 2 + self.act_c + self.rail_pad_clear(),
         }
     }
 
@@ -161,13 +187,39 @@ impl Stack {
         self.rows[self.pad_rows[if high { 1 } else { 0 }]]
     }
 
+    /// A PMOS that takes its pad at the rail, beside its lowered diffusion.
+    pub fn rail_pad(&self, device: &Device) -> bool {
+        self.rail_pads
+            && device.pmos
+            && device.width <= self.rail_pad_max_width
+            && !Problem::is_supply(&device.drain)
+            && !Problem::is_supply(&device.source)
+    }
+
+    /// Gate centre of a rail-side pad to the nearest diffusion of another device beside it.
+    pub fn rail_pad_clear(&self) -> i64 {
+        (self.pad / 2 + self.gat_d).max(self.contact / 2 + self.cnt_e)
+    }
+
+    /// Bottom and top of a device's diffusion.
+    pub fn diffusion_y(&self, device: &Device) -> (i64, i64) {
+        if !device.pmos {
+            (self.nmos_bottom, self.nmos_bottom + device.width)
+        } else if self.rail_pad(device) {
+            (self.rail_pad_top - device.width, self.rail_pad_top)
+        } else {
+            (self.pmos_top - device.width, self.pmos_top)
+        }
+    }
+
     /// Rows where a contact fits on a diffusion of this strip and width.
     pub fn contact_rows(&self, pmos: bool, width: i64) -> Vec<usize> {
-        let (y0, y1) = if pmos {
-            (self.pmos_top - width, self.pmos_top)
-        } else {
-            (self.nmos_bottom, self.nmos_bottom + width)
-        };
+        let span = if pmos { (self.pmos_top - width, self.pmos_top) } else { (self.nmos_bottom, self.nmos_bottom + width) };
+        self.contact_rows_in(pmos, span)
+    }
+
+    /// Rows where a contact fits between y0 and y1 of this strip.
+    pub fn contact_rows_in(&self, pmos: bool, (y0, y1): (i64, i64)) -> Vec<usize> {
         let margin = self.contact / 2 + (self.rows[0] - self.contact / 2 - self.nmos_bottom);
         (0..self.rows.len())
             .filter(|&r| self.rows[r] - margin >= y0 && self.rows[r] + margin <= y1)
@@ -214,6 +266,14 @@ pub mod tests {
         assert_eq!(s.contact_rows(false, 610), vec![0]);
         assert_eq!(s.contact_rows(true, 1090), vec![6, 7]);
         assert_eq!(s.contact_rows(true, 500), vec![7]);
+    }
+
+    #[test]
+    fn rail_pad_place() {
+        let s = kit_stack();
+        assert_eq!((s.rail_pad_y, s.rail_pad_top, s.rail_pad_max_width), (3300, 3080, 870));
+        assert_eq!(s.contact_rows_in(true, (3080 - 840, 3080)), vec![6]);
+        assert_eq!(s.gap(Gap::RailPadStep), 515);
     }
 
     #[test]

@@ -65,7 +65,9 @@ def test_cell_routed_at_once(tmp_path):
     assert cell["Routing model over the whole grid (variables / rows)"] == ["not built"]
     assert cell["Router"] == ["routed"]
     assert cell["Routing effort, every solve (units)"] == ["1.65"]
-    assert cell["Retries"] == ["0"] and cell["Placements found unroutable"] == ["0"]
+    assert cell["Retries"] == ["0"] and cell["Placements proved unroutable"] == ["0"]
+    assert cell["Placements cut unproved"] == ["0"]
+    assert cell["Effort over every try / cap (units)"] == ["2.01 / 400"]
     assert cell["Horizontal Metal2 used / bound (pitches)"] == ["5 / 8"]
     assert cell["Signal Metal2 tracks used / tracks"] == ["7 / 10"]
     assert cell["Fewest access tracks (pins)"] == ["2 (A B)"]
@@ -73,6 +75,7 @@ def test_cell_routed_at_once(tmp_path):
 
     solves = tables(text)[2]
     assert solves[1:] == [["XOR2_TG_X1", "0", "windows", "1.65", "300", "OPTIMAL"]]
+    assert "No build cut a placement." in text
 
 
 def test_retry_and_whole_grid(tmp_path):
@@ -80,21 +83,41 @@ def test_retry_and_whole_grid(tmp_path):
     cell = figures(text)
     assert cell["Width (sites)"] == ["7"]
     assert cell["Placement model (variables / rows)"] == ["402 / 1512"]
-    assert cell["Retries"] == ["1"] and cell["Placements found unroutable"] == ["1"]
-    assert cell["Routing effort, every solve (units)"] == ["104"]
+    assert cell["Retries"] == ["1"] and cell["Placements proved unroutable"] == ["1"]
+    assert cell["Routing effort, every solve (units)"] == ["105"]
 
-    models = tables(text)[1]
+    cuts = tables(text)[1]
+    assert cuts[1:] == [["CGEN_X1", "0", "6", "``MP_A/MN_A MP_B/MN_B MP_CI/MN_CI``",
+                         "the whole grid with access points", "-"]]
+
+    models = tables(text)[2]
     assert ["CGEN_X1", "0", "whole grid", "9804", "41876", "3 congested", "24"] in models
     assert ["CGEN_X1", "1", "windows", "8110", "35020", "routed", "0"] in models
 
-    solves = tables(text)[2]
+    assert ["CGEN_X1", "0", "relaxation", "4419", "12150", "not run", "-"] in models
+
+    solves = tables(text)[3]
     assert [row[2:] for row in solves[1:]] == [
         ["windows, repair 1",    "9.8",  "20",  "INFEASIBLE"],
         ["windows",              "50",   "50",  "limit reached (NOT_SOLVED)"],
+        ["relaxation",           "0.55", "60",  "OPTIMAL"],
         ["whole grid, repair 1", "4.1",  "20",  "INFEASIBLE"],
         ["whole grid",           "34.3", "200", "INFEASIBLE"],
         ["windows",              "5.9",  "50",  "OPTIMAL"],
     ]
+
+
+def test_placement_cut_unproved(tmp_path):
+    text = report(tmp_path, CASES / "unproved.log")
+    cell = figures(text)
+    assert cell["Width (sites)"] == ["9"]
+    assert cell["Retries"] == ["1"]
+    assert cell["Placements proved unroutable"] == ["0"] and cell["Placements cut unproved"] == ["1"]
+    cuts = tables(text)[1]
+    assert cuts[1:] == [["XOR2_TG_X1", "0", "9", "``MP_A/MN_A MP_B'/MN_B' MP_T/MN_T MP_X/MN_X``",
+                         "the description, unproved", "141"]]
+    models = tables(text)[2]
+    assert [row[:3] for row in models[1:]] == [["XOR2_TG_X1", "1", "windows"]]
 
 
 # ----------------------------------------------------------------------------
@@ -108,9 +131,11 @@ def test_largest_effort_whichever_comes_first(tmp_path, name):
     assert limits["``place_XOR2_TG_X1``"] == ["10", "not run", "-"]
 
 
-def test_sum_of_limits(tmp_path):
+def test_sum_of_caps(tmp_path):
     text = report(tmp_path, CASES / "routed.log", limits=CASES / "sum_limits.toml")
-    assert "The limits sum to 650.5 units, which is 13.0 minutes at 1.2 s a unit." in text
+    assert "The caps sum to 650.5 units, which is 13.0 minutes at 1.2 s a unit." in " ".join(text.split())
+    caps = tables(text)[4]
+    assert caps[1:] == [["XOR2_TG_X1", "400", "2.01", "199"]]
 
 
 @pytest.mark.parametrize("budget,verdict", [("13.1", "within"), ("13.0", "over"), ("12.9", "over")])
@@ -137,10 +162,13 @@ def test_budget_must_be_positive(tmp_path):
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name,message", [
-    ("no_signal.log", "no_signal.log:23: log ends without the signal Metal2 line"),
-    ("garbled.log", "garbled.log:16: signal line does not parse"),
-    ("other_cell.log", "other_cell.log:15: line of cell MUX2_TG_X1 in the log of XOR2_TG_X1"),
+    ("no_signal.log", "no_signal.log:25: log ends without the signal Metal2 line"),
+    ("garbled.log", "garbled.log:17: signal line does not parse"),
+    ("other_cell.log", "other_cell.log:16: line of cell MUX2_TG_X1 in the log of XOR2_TG_X1"),
     ("no_width.log", "no_width.log:4: attempt 0 has no width line"),
+    ("no_cap.log", "log ends without the effort cap line"),
+    ("over_cap.log", "effort 400.5 over the cap of 400"),
+    ("cap_other.log", "cap 300, but"),
 ])
 def test_bad_log_exits_1(tmp_path, name, message):
     result, out = run(tmp_path, CASES / name)
@@ -151,6 +179,14 @@ def test_bad_log_exits_1(tmp_path, name, message):
 def test_missing_limits_file_exits_1(tmp_path):
     result, out = run(tmp_path, CASES / "routed.log", limits=tmp_path / "none.toml")
     assert result.returncode == 1 and "none.toml" in result.stderr
+    assert not out.exists()
+
+
+def test_limits_without_caps_exits_1(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text((CASES / "limits.toml").read_text().split("[cap]")[0])
+    result, out = run(tmp_path, CASES / "routed.log", limits=limits)
+    assert result.returncode == 1 and "no [cap] table" in result.stderr
     assert not out.exists()
 
 

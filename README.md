@@ -30,8 +30,8 @@ the Metal1 rows left there. An arrangement model then holds that width and
 picks, within its limit, the placement whose most crowded boundary holds the
 fewest nets, then the fewest columns, the fewest crossings and the least
 pitches, with the mirror image cut away. A cell's description may set a least
-width in sites where narrower placements found no routing within the limits;
-the build log says that such a floor is not a proof. Routing is a feasibility
+width in sites only where every narrower placement was tried, and the build
+log and the generation report name the floor. Routing is a feasibility
 model on a grid graph of Metal1 rows, Metal2 tracks, contacts and Via1: each
 net is one flow from its first terminal to its other terminals and access
 points, over a window of the grid around its terminals widened by the
@@ -53,12 +53,20 @@ none, its least congested routing is repaired in stages: the nets in conflict
 are freed, then also those with metal near a conflict, then all metal within
 six grid columns of one, each time with the rest held where the router put it,
 and only then is the windowed model solved. A windowed model with no answer
-proves nothing and is solved again over the whole grid. The model's assignment
-is always the route. A placement proved unroutable over the whole grid is cut
-away with its flip twins and its mirror image at its width and below, so that
-the same arrangement is tried
+proves nothing. The whole grid is then solved first without access points, a
+relaxation of the full model, so that an infeasible answer proves the
+placement unroutable, and only a placement that it does not refute is solved
+over the whole grid with its access points. The model's assignment is always
+the route. A placement proved unroutable is cut away with its flip twins and
+its mirror image at its width and below, so that the same arrangement is tried
 again wider, and placement is solved again, up to a retry count set for each
-cell.
+cell. A whole-grid model that reaches its limit fails the build. A placement
+known to need more than that is named in the cell's description by the column
+order that the build prints, with the effort its whole grid reached, and is cut
+before it is solved; such a cut is not a proof, so each one is a pending row
+`todo:unproved:CELL`. Every solve of a cell, over all its tries, spends from
+one effort cap of the `[cap]` table of `solver/limits.toml`, and the build
+fails when the cap is spent.
 
 The solved cell is drawn in integer nanometres, checked by plafa's own rule
 checker before and after routing, and written as GDS (gds21) and LEF. Metal
