@@ -867,3 +867,40 @@ part is not built yet, the cover names its row in ``signoff/pending``.
        a default arc at its slowest side state.
      - Not built: ``todo:char:default_arcs`` and
        ``todo:bench:driver_power``.
+
+9. Review of the rail pads
+==========================
+
+The PMOS gate pads at the rail beside a lowered diffusion (``rail_pads``) were
+written and measured on XOR2_TG_X1 as a probe, and one fresh reviewer read the
+change and built cases of it before it was committed to the library; the
+library's rebuild of every cell ran while the review was under way. The
+findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 1
+     - A contacted joint shared between a rail-pad PMOS and a PMOS on VDD
+       narrower than 0.78 um has no contact row, because the lowered
+       diffusion reaches only row 6. XOR2_TG_X1 with its input inverter
+       PMOS at 0.74 um placed at 8 sites and stopped with ``no contact row
+       fits terminal P_k3_shared``, with no cut and no retry.
+     - high
+     - The placement model must forbid such a joint, and an empty terminal
+       row must cut the placement. Not built.
+     - ``todo:plafa:rail_pad_contacts``. The built XOR2_TG_X1 has 0.84 um
+       PMOS only and is clear of the case.
+   * - 2
+     - A rail-pad PMOS under 0.56 um has no contact row on either side, and
+       every placement of XOR2_TG_X1 with its gate-pair PMOS at 0.50 um
+       stopped on it.
+     - medium
+     - A lower width limit for rail pads, from the rules. Not built.
+     - ``todo:plafa:rail_pad_contacts``.

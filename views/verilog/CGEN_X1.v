@@ -17,9 +17,9 @@ module CGEN_X1 (G, P, CI, CO);
   assign CO = G | (P & CI);
 
   specify
-    if ((~P & ~CI) | (~P & CI) | (P & ~CI)) (G => CO) = (0.1693, 0.1891);
-    if (~G & CI) (P => CO) = (0.1628, 0.1862);
-    if (~G & P) (CI => CO) = (0.1608, 0.1674);
+    if ((~P & ~CI) | (~P & CI) | (P & ~CI)) (G => CO) = (0.1701, 0.1905);
+    if (~G & CI) (P => CO) = (0.1648, 0.1886);
+    if (~G & P) (CI => CO) = (0.1629, 0.1696);
   endspecify
 
 endmodule
