@@ -431,6 +431,20 @@ def measure_cell(layout, macro, site, layers, cell):
     values["psd.pmos_y"] = list(others[0])
     values["psd.tie_y"] = list(tie_band)
     values["psd.x_overhang"] = overhangs[0]
+
+    # widest channel of each strip: gate over diffusion, PMOS under the NWell
+    gates = (active & region("GatPoly")).merged()
+    widths = {"nmos": [], "pmos": []}
+    for gate in gates.each():
+        box = gate.bbox()
+        if not gate.is_box() or box.height() < box.width():
+            raise TemplateError(f"{cell}: a gate at {box} is not a vertical gate line over diffusion")
+        strip = "pmos" if not (well & db.Region(box)).is_empty() else "nmos"
+        widths[strip].append(box.height())
+    for strip, found in widths.items():
+        if not found:
+            raise TemplateError(f"{cell}: no {strip.upper()} gate over diffusion")
+        values[f"devices.{strip}_width"] = max(found)
     return values
 
 
@@ -560,6 +574,9 @@ def template_text(values, routing, layers, cells):
         (f"pmos_y = {toml_value(values['psd.pmos_y'])}", None),
         (f"tie_y = {toml_value(values['psd.tie_y'])}", None),
         (f"x_overhang = {values['psd.x_overhang']}", None),
+        ("[devices]", "widest channel of each strip, the kit's X1 strength"),
+        (f"nmos_width = {values['devices.nmos_width']}", None),
+        (f"pmos_width = {values['devices.pmos_width']}", None),
         ("[boundary]", None),
         ('layer = "prBoundary"', None),
         (f"y = {toml_value(values['boundary.y'])}", None),

@@ -37,6 +37,9 @@ PLAFA_LINE = re.compile(r"(\S+): (.*)")
 
 # (form, how the text after "CELL: " starts, full patterns)
 PLAFA_FORMS = [
+    ("rowset", re.compile(r"\S+ row set, "), [
+        re.compile(r"(first|second) row set, Metal1 rows \[([\d, ]+)\] nm, pads on rows (\d+) and (\d+), "
+                   r"NMOS up to (\d+) nm, PMOS up to (\d+) nm")]),
     ("placement", re.compile(r"placement model "), [
         re.compile(r"placement model (\d+) variables, (\d+) rows \(attempt (\d+)\)")]),
     ("width", re.compile(r"width from the placement model "), [
@@ -158,6 +161,8 @@ class CellLog:
     summary: dict | None = None
     fewest: tuple | None = None
     cap: tuple | None = None
+    # row set name, NMOS and PMOS limits in nm
+    rowset: tuple | None = None
 
     @property
     def route_solves(self):
@@ -242,6 +247,12 @@ class LogReader:
         else:
             raise self.fail(line, f"{form} line does not parse: {rest}")
         values = match.groups()
+
+        if form == "rowset":
+            if log.rowset is not None or log.attempts:
+                raise self.fail(line, "row set line after the row set or a placement model line")
+            log.rowset = (values[0], int(values[4]), int(values[5]))
+            return
 
         if form != "placement" and not log.attempts:
             raise self.fail(line, f"{form} line before any placement model line")
@@ -423,6 +434,7 @@ class LogReader:
             ("signal", "signal Metal2"),
             ("fewest", "fewest access tracks"),
             ("cap", "effort cap"),
+            ("rowset", "row set"),
         ]
         for name, what in missing:
             if getattr(log, name) is None:
@@ -556,6 +568,7 @@ def model_size(attempt, scope):
 
 def cell_rows(logs):
     figures = [
+        ("Row set (widest NMOS / PMOS, nm)", lambda log: "{} ({} / {})".format(*log.rowset)),
         ("Width (sites)", lambda log: str(log.summary["sites"])),
         ("Width from the placement model, a floor included (sites)", lambda log: str(log.last.width[0])),
         ("Size (um)", lambda log: f"{log.summary['width']} x {log.summary['height']}"),

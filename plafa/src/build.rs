@@ -10,7 +10,7 @@ use crate::place::{self, Problem};
 use crate::route::{self, Footprints, Grid};
 use crate::rules::Rules;
 use crate::solver::{Outcome, Runner};
-use crate::stack::Stack;
+use crate::stack::{RowSet, Stack};
 use crate::template::Template;
 use crate::{draw, gds_out, lef_out};
 use serde::Deserialize;
@@ -37,6 +37,8 @@ pub struct Description {
     pub inputs: Vec<String>,
     pub outputs: Vec<String>,
     pub retries: usize,
+    /// Metal1 rows and pad rows of the channel, and so the widest device of each strip
+    pub row_set: RowSet,
     /// horizontal Metal2 edges the routing may use, each one track pitch long
     pub m2_horizontal: Option<usize>,
     /// least width in sites, where the narrowest placement found no routing within the limit
@@ -154,8 +156,12 @@ fn build_structural(
     real_names: &BTreeMap<String, String>,
 ) -> Result<(CellLayout, Report)> {
     let problem = Problem::new(subckt)?;
-    let mut stack = Stack::new(&rules, &template, subckt.devices[0].l_nm)?;
+    let mut stack = Stack::new(&rules, &template, subckt.devices[0].l_nm, description.row_set)?;
     stack.rail_pads = description.rail_pads;
+    println!(
+        "{}: {} row set, Metal1 rows {:?} nm, pads on rows {} and {}, NMOS up to {} nm, PMOS up to {} nm",
+        cell, stack.set.name(), stack.rows, stack.pad_rows[0], stack.pad_rows[1], stack.nmos_max_width, stack.pmos_max_width
+    );
     let rail: Vec<&str> = problem.devices.iter().filter(|d| stack.rail_pad(d)).map(|d| d.name.as_str()).collect();
     if !rail.is_empty() {
         println!("{}: pads at the rail beside lowered diffusion (PMOS up to {} nm): {}", cell, stack.rail_pad_max_width, rail.join(" "));
@@ -699,7 +705,7 @@ MP_O X y VDD VDD sg13_lv_pmos w=840n l=130n
 
     fn description(extra: &str) -> Description {
         let text = format!(
-            "name = \"C\"\nfunction = \"X = A\"\ntopology = \"t\"\ninputs = [\"A\"]\noutputs = [\"X\"]\nretries = 1\n{}",
+            "name = \"C\"\nfunction = \"X = A\"\ntopology = \"t\"\ninputs = [\"A\"]\noutputs = [\"X\"]\nretries = 1\nrow_set = \"first\"\n{}",
             extra
         );
         toml::from_str(&text).unwrap()
@@ -740,7 +746,7 @@ MP1 Y b VDD VDD sg13_lv_pmos w=840n l=130n
         let subckt = crate::netlist::parse_cdl(cdl, "t.cdl").unwrap().remove(0);
         let problem = Problem::new(&subckt).unwrap();
         let (rules, template) = crate::stack::tests::kit();
-        let stack = Stack::new(&rules, &template, 130).unwrap();
+        let stack = Stack::new(&rules, &template, 130, RowSet::First).unwrap();
         let fp = Footprints::new(&stack, &rules).unwrap();
         let placement = Placement {
             columns: columns.iter().map(|&(n, p, x)| Column { nmos: Some(n), pmos: Some(p), pad_high: false, x }).collect(),

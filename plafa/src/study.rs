@@ -8,7 +8,7 @@ use crate::netlist::read_cdl;
 use crate::place::{self, Problem};
 use crate::rules::Rules;
 use crate::solver::{Outcome, Runner};
-use crate::stack::Stack;
+use crate::stack::{RowSet, Stack};
 use crate::template::Template;
 use std::collections::BTreeSet;
 use std::fmt::Write;
@@ -184,6 +184,16 @@ pub struct StudyInputs {
     pub jobs: usize,
 }
 
+/// The row set of a library cell's description beside its schematic; a generated case has none and takes the first.
+fn row_set_of(cdl: &Path) -> Result<RowSet> {
+    let description = cdl.with_extension("toml");
+    if description.exists() {
+        Ok(crate::build::Description::load(&description)?.row_set)
+    } else {
+        Ok(RowSet::First)
+    }
+}
+
 pub fn study(inputs: &StudyInputs) -> Result<Vec<Case>> {
     let start = std::time::Instant::now();
     let rules = Rules::load(&inputs.rules)?;
@@ -198,7 +208,7 @@ pub fn study(inputs: &StudyInputs) -> Result<Vec<Case>> {
                 println!("study: {} has more than {} devices a strip and is not a case", problem.cell, crate::exhaustive::MEMO_LIMIT);
                 continue;
             }
-            let stack = Stack::new(&rules, &template, subckt.devices[0].l_nm)?;
+            let stack = Stack::new(&rules, &template, subckt.devices[0].l_nm, row_set_of(path)?)?;
             problems.push((problem, stack, path.display().to_string()));
         }
     }

@@ -51,6 +51,14 @@ pub struct Implant {
     pub x_overhang: i64,
 }
 
+/// Widest channel of each strip in the measured kit cells.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Devices {
+    pub nmos_width: i64,
+    pub pmos_width: i64,
+}
+
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Boundary {
@@ -79,6 +87,7 @@ pub struct Template {
     pub tie: Tie,
     pub nwell: Well,
     pub psd: Implant,
+    pub devices: Devices,
     pub boundary: Boundary,
     pub tracks: Tracks,
     pub layers: BTreeMap<String, [i16; 2]>,
@@ -113,6 +122,9 @@ impl Template {
         }
         if self.site.width <= 0 || self.site.height <= 0 {
             return Err(Error::new(format!("{}: site size must be positive", file)));
+        }
+        if self.devices.nmos_width <= 0 || self.devices.pmos_width <= 0 {
+            return Err(Error::new(format!("{}: device widths must be positive", file)));
         }
         self.layer_map(file).map(|_| ())
     }

@@ -56,6 +56,7 @@ def test_cell_routed_at_once(tmp_path):
 
     cell = figures(text)
     assert cell["Figure"] == ["XOR2_TG_X1"]
+    assert cell["Row set (widest NMOS / PMOS, nm)"] == ["first (610 / 1090)"]
     assert cell["Width (sites)"] == ["11"]
     assert cell["Area (um2)"] == ["19.958"]
     assert cell["Placement model (variables / rows)"] == ["550 / 2062"]
@@ -162,13 +163,15 @@ def test_budget_must_be_positive(tmp_path):
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name,message", [
-    ("no_signal.log", "no_signal.log:25: log ends without the signal Metal2 line"),
-    ("garbled.log", "garbled.log:17: signal line does not parse"),
-    ("other_cell.log", "other_cell.log:16: line of cell MUX2_TG_X1 in the log of XOR2_TG_X1"),
-    ("no_width.log", "no_width.log:4: attempt 0 has no width line"),
+    ("no_signal.log", "no_signal.log:26: log ends without the signal Metal2 line"),
+    ("garbled.log", "garbled.log:18: signal line does not parse"),
+    ("other_cell.log", "other_cell.log:17: line of cell MUX2_TG_X1 in the log of XOR2_TG_X1"),
+    ("no_width.log", "no_width.log:5: attempt 0 has no width line"),
     ("no_cap.log", "log ends without the effort cap line"),
     ("over_cap.log", "effort 400.5 over the cap of 400"),
     ("cap_other.log", "cap 300, but"),
+    ("no_rowset.log", "log ends without the row set line"),
+    ("late_rowset.log", "late_rowset.log:5: row set line after the row set or a placement model line"),
 ])
 def test_bad_log_exits_1(tmp_path, name, message):
     result, out = run(tmp_path, CASES / name)
