@@ -14,7 +14,7 @@ CORNERS := typ_1p20V_25C slow_1p08V_125C
 TYPICAL := typ_1p20V_25C
 LIBRARY := plafa_core
 
-.PHONY: all install cells cell views characterise publish pin-access block test study check signoff template srpl-schematic clean
+.PHONY: all install cells cell views characterise publish pin-access block test study check signoff template srpl-schematic srpl-latch clean
 
 # a layout whose LEF fails the access-track count is not kept
 .DELETE_ON_ERROR:
@@ -122,6 +122,10 @@ srpl-schematic:
 	sed 's/^M/X/' cells/FA_SRPL_X1.cdl > build/bench/FA_SRPL_X1.spice
 	cp $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/bench/
 	cd build/bench && PDK=ihp-sg13g2 ngspice -b ../../bench/fa_srpl_schematic.sp
+
+# FA_SRPL_X1's latch NMOS swept in the second row set, three decks at a time
+srpl-latch:
+	$(PYTHON) bench/fa_srpl_latch.py --jobs 3
 
 # ---------------------------------------------------------------------------
 # checks
