@@ -11,6 +11,8 @@ use crate::stack::Stack;
 use crate::template::Template;
 use std::collections::{BTreeMap, BTreeSet};
 
+const GRID: i64 = 5;
+
 struct Canvas {
     shapes: Vec<Shape>,
 }
@@ -261,12 +263,12 @@ pub fn draw(
 
     // same-net notches and the minimum areas, kept out of other nets' reserved places;
     // growth may open notches, so fill again
-    fill_notches(&mut c, &reserved, Layer::Metal1, stack.m1_space);
-    fill_notches(&mut c, &reserved, Layer::Metal2, stack.m2_space);
+    fill_notches(&mut c, &reserved, Layer::Metal1, stack.m1_width, stack.m1_space);
+    fill_notches(&mut c, &reserved, Layer::Metal2, stack.m2_width, stack.m2_space);
     grow_small_metal(&mut c, &reserved, Layer::Metal1, m1_area, stack.m1_width, stack.m1_space, (w, h))?;
     grow_small_metal(&mut c, &reserved, Layer::Metal2, m2_area, stack.m2_width, stack.m2_space, (w, h))?;
-    fill_notches(&mut c, &reserved, Layer::Metal1, stack.m1_space);
-    fill_notches(&mut c, &reserved, Layer::Metal2, stack.m2_space);
+    fill_notches(&mut c, &reserved, Layer::Metal1, stack.m1_width, stack.m1_space);
+    fill_notches(&mut c, &reserved, Layer::Metal2, stack.m2_width, stack.m2_space);
     reserved_clear(&c.shapes, &reserved, stack.m1_space, stack.m2_space)?;
 
     // pins in the schematic's port order
@@ -351,20 +353,25 @@ fn near_other(c: &Canvas, reserved: &[Shape], layer: Layer, net: &str, r: &Rect,
     c.shapes.iter().chain(reserved.iter()).any(|s| s.layer == layer && s.net.as_deref() != Some(net) && s.rect.distance(r) < space as f64)
 }
 
-/// Close gaps narrower than the spacing rule between facing shapes of one net.
-fn fill_notches(c: &mut Canvas, reserved: &[Shape], layer: Layer, space: i64) {
+/// Close gaps narrower than the spacing rule between shapes of one net, each fill a wire wide or more.
+fn fill_notches(c: &mut Canvas, reserved: &[Shape], layer: Layer, wire: i64, space: i64) {
     let nets: BTreeSet<String> = c.shapes.iter().filter(|s| s.layer == layer).filter_map(|s| s.net.clone()).collect();
     for net in nets {
         loop {
             let rects: Vec<Rect> =
                 c.shapes.iter().filter(|s| s.layer == layer && s.net.as_deref() == Some(&net)).map(|s| s.rect).collect();
+            // bridges between facing edges before corners, since a bridge often closes a corner beside it
             let mut fill = None;
-            'pairs: for (i, ra) in rects.iter().enumerate() {
-                for rb in rects.iter().skip(i + 1) {
-                    if let Some(r) = bridge(ra, rb, space) {
-                        if !near_other(c, reserved, layer, &net, &r, space) && !rects.iter().any(|q| q.contains(&r)) {
+            'search: for corners in [false, true] {
+                for (i, ra) in rects.iter().enumerate() {
+                    for rb in rects.iter().skip(i + 1) {
+                        let Some((corner, probes, fills)) = closures(ra, rb, wire, space) else { continue };
+                        if corner != corners || probes.iter().any(|p| rects.iter().any(|q| q.contains(p))) {
+                            continue;
+                        }
+                        if let Some(r) = fills.into_iter().find(|r| !near_other(c, reserved, layer, &net, r, space)) {
                             fill = Some(r);
-                            break 'pairs;
+                            break 'search;
                         }
                     }
                 }
@@ -377,19 +384,82 @@ fn fill_notches(c: &mut Canvas, reserved: &[Shape], layer: Layer, space: i64) {
     }
 }
 
-/// The rectangle that closes a gap narrower than the spacing rule between two facing shapes.
-fn bridge(ra: &Rect, rb: &Rect, space: i64) -> Option<Rect> {
+/// For two shapes nearer than the spacing rule: whether they meet at a corner, the places that show
+/// the gap still open (it is closed where one shape holds any of them), and the fills that close it,
+/// best first.
+fn closures(ra: &Rect, rb: &Rect, wire: i64, space: i64) -> Option<(bool, Vec<Rect>, Vec<Rect>)> {
     let gap_x = (rb.x0 - ra.x1).max(ra.x0 - rb.x1);
     let gap_y = (rb.y0 - ra.y1).max(ra.y0 - rb.y1);
     if gap_x > 0 && gap_x < space && gap_y < 0 {
-        let (x0, x1) = if ra.x1 < rb.x0 { (ra.x1, rb.x0) } else { (rb.x1, ra.x0) };
-        Some(Rect::new(x0, ra.y0.max(rb.y0), x1, ra.y1.min(rb.y1)))
+        let (gap, fill) = bridge(&transpose(ra), &transpose(rb), wire);
+        Some((false, vec![transpose(&gap)], vec![transpose(&fill)]))
     } else if gap_y > 0 && gap_y < space && gap_x < 0 {
-        let (y0, y1) = if ra.y1 < rb.y0 { (ra.y1, rb.y0) } else { (rb.y1, ra.y0) };
-        Some(Rect::new(ra.x0.max(rb.x0), y0, ra.x1.min(rb.x1), y1))
+        let (gap, fill) = bridge(ra, rb, wire);
+        Some((false, vec![gap], vec![fill]))
+    } else if gap_x >= 0 && gap_y >= 0 && gap_x * gap_x + gap_y * gap_y < space * space {
+        let upright = stubs(ra, rb, wire);
+        let across: Vec<Rect> = stubs(&transpose(ra), &transpose(rb), wire).iter().map(transpose).collect();
+        let fills = if gap_y >= gap_x { [upright, across].concat() } else { [across, upright].concat() };
+        Some((true, corner_probes(ra, rb), fills))
     } else {
         None
     }
+}
+
+/// The gap in y between two shapes whose x spans overlap, and the bridge across it. The bridge is
+/// widened about the overlap until it is a wire wide and each side ends flush with or beyond a shape's
+/// side, or a wire from its far side, so no step of the joined outline is narrower than a wire.
+fn bridge(ra: &Rect, rb: &Rect, wire: i64) -> (Rect, Rect) {
+    let (low, high) = if ra.y1 <= rb.y0 { (ra, rb) } else { (rb, ra) };
+    let (x0, x1) = (ra.x0.max(rb.x0), ra.x1.min(rb.x1));
+    let mut reach = (wire - (x1 - x0) + 1) / 2;
+    for q in [ra, rb] {
+        reach = reach.max((q.x1 - x1).min(q.x0 + wire - x1));
+        reach = reach.max((x0 - q.x0).min(x0 + wire - q.x1));
+    }
+    let reach = (reach.max(0) + GRID - 1) / GRID * GRID;
+    (Rect::new(x0, low.y1, x1, high.y0), Rect::new(x0 - reach, low.y1, x1 + reach, high.y0))
+}
+
+/// Stubs in y across the corner between two shapes, nearest the corner first. Each reaches a wire
+/// deep into either shape, or through it, so its ends leave no step narrower than a wire.
+fn stubs(ra: &Rect, rb: &Rect, wire: i64) -> Vec<Rect> {
+    let (low, high) = if ra.y1 <= rb.y0 { (ra, rb) } else { (rb, ra) };
+    let (left, right) = if ra.x1 <= rb.x0 { (ra, rb) } else { (rb, ra) };
+    let (y0, y1) = (low.y0.max(low.y1 - wire), high.y1.min(high.y0 + wire));
+    if y1 - y0 < wire {
+        return Vec::new();
+    }
+
+    // x places that overlap both shapes and stay within their outer sides
+    let width = wire.max(right.x0 - left.x1 + 2 * GRID);
+    let first = left.x0.max(right.x0 + GRID - width);
+    let last = (left.x1 - GRID).min(right.x1 - width);
+    let centre = (left.x1 + right.x0 - width).div_euclid(2 * GRID) * GRID;
+    let mut places: Vec<i64> = (first..=last).step_by(GRID as usize).collect();
+    places.sort_by_key(|&x| ((x - centre).abs(), x));
+    places.into_iter().map(|x| Rect::new(x, y0, x + width, y1)).collect()
+}
+
+/// Squares of one nanometre beside the nearest corners of two shapes, outside both. The corners face
+/// each other across the gap only while every square is empty. Otherwise the outline runs on past a
+/// corner, and any gap left there lies between another pair of shapes.
+fn corner_probes(ra: &Rect, rb: &Rect) -> Vec<Rect> {
+    let nearest = |r: &Rect, o: &Rect| (if r.x1 <= o.x0 { r.x1 } else { r.x0 }, if r.y1 <= o.y0 { r.y1 } else { r.y0 });
+    let mut probes = Vec::new();
+    for (x, y) in [nearest(ra, rb), nearest(rb, ra)] {
+        for (dx, dy) in [(-1, -1), (-1, 0), (0, -1), (0, 0)] {
+            let probe = Rect::new(x + dx, y + dy, x + dx + 1, y + dy + 1);
+            if !probe.intersects(ra) && !probe.intersects(rb) {
+                probes.push(probe);
+            }
+        }
+    }
+    probes
+}
+
+fn transpose(r: &Rect) -> Rect {
+    Rect::new(r.y0, r.x0, r.y1, r.x1)
 }
 
 /// Grow metal pieces below the minimum area, in the first direction that keeps clear of other nets.
@@ -750,5 +820,159 @@ mod tests {
         let grown = metal2_of(&c, "A");
         assert!(union_area(&grown) >= m2_area, "{:?}", grown);
         assert!(grown.iter().all(|r| r.y0 >= 105 && r.y1 <= 3780 - 105), "too near an edge: {:?}", grown);
+    }
+
+    // ------------------------------------------------------------------------
+    // Notch fill
+    // ------------------------------------------------------------------------
+
+    fn on(layer: Layer, rect: Rect, net: &str) -> Shape {
+        Shape { layer, rect, net: Some(net.to_string()) }
+    }
+
+    fn rects_of(c: &Canvas, layer: Layer, net: &str) -> Vec<Rect> {
+        c.shapes.iter().filter(|s| s.layer == layer && s.net.as_deref() == Some(net)).map(|s| s.rect).collect()
+    }
+
+    /// Width and space rules of the layer broken by the canvas, from the project's checker.
+    fn width_and_space_broken(c: &Canvas, layer: Layer) -> Vec<String> {
+        let (rules, _) = kit();
+        let wanted = if layer == Layer::Metal1 { ["M1.a", "M1.b"] } else { ["M2.a", "M2.b"] };
+        let shapes: Vec<Shape> = c.shapes.iter().filter(|s| s.layer == layer).cloned().collect();
+        let cell = CellLayout { name: "notch".into(), width: 0, height: 0, shapes, pins: vec![] };
+        let mut found: Vec<String> = crate::check::check(&cell, &|n: &str| rule_value(&rules, n))
+            .unwrap()
+            .into_iter()
+            .map(|v| v.rule)
+            .filter(|r| wanted.contains(&r.as_str()))
+            .collect();
+        found.sort();
+        found.dedup();
+        found
+    }
+
+    /// Fill the canvas and return what was added.
+    fn filled(c: &mut Canvas, reserved: &[Shape], layer: Layer, wire: i64, space: i64) -> Vec<Rect> {
+        let before = c.shapes.len();
+        fill_notches(c, reserved, layer, wire, space);
+        c.shapes[before..].iter().map(|s| s.rect).collect()
+    }
+
+    /// One net's Via1 pad on the 970 nm row over the end of its wire on the 630 nm row, the end
+    /// `dx` short of the pad's left side, as drawn in FA_SRPL_X1; mirrored about x = 2000 if asked.
+    fn pad_over_wire_end(dx: i64, mirrored: bool) -> Vec<Shape> {
+        let stack = kit_stack();
+        let (rules, _) = kit();
+        let fp = Footprints::new(&stack, &rules).unwrap();
+        let pad = at(1500, 970, fp.via_pad_m1);
+        let end = pad.x0 - dx - fp.wire.0;
+        let wire = at(400, 630, fp.wire).union(&at(end, 630, fp.wire));
+        let flip = |r: Rect| if mirrored { r.mirror_x(2000) } else { r };
+        vec![
+            on(Layer::Metal1, flip(wire), "n1"),
+            on(Layer::Via1, flip(at(1500, 970, (fp.via / 2, fp.via / 2))), "n1"),
+            on(Layer::Metal1, flip(pad), "n1"),
+        ]
+    }
+
+    #[test]
+    fn corner_of_a_via_pad_and_a_wire_is_filled() {
+        let stack = kit_stack();
+        let shapes = pad_over_wire_end(0, false);
+        assert_eq!(shapes[2].rect.y0 - shapes[0].rect.y1, 155, "not the corner of the report");
+        for (dx, mirrored) in [(0, false), (0, true), (5, false), (60, true)] {
+            let mut c = Canvas { shapes: pad_over_wire_end(dx, mirrored) };
+            let fills = filled(&mut c, &[], Layer::Metal1, stack.m1_width, stack.m1_space);
+            assert!(!fills.is_empty(), "dx {}: corner left open", dx);
+            for r in &fills {
+                assert!(r.width() >= stack.m1_width && r.height() >= stack.m1_width, "dx {}: fill {:?} under a wire", dx, r);
+            }
+            assert_eq!(components(&rects_of(&c, Layer::Metal1, "n1")).len(), 1, "dx {}: {:?}", dx, fills);
+            assert_eq!(width_and_space_broken(&c, Layer::Metal1), Vec::<String>::new(), "dx {}: {:?}", dx, fills);
+        }
+    }
+
+    #[test]
+    fn corner_at_the_spacing_rule_is_left_and_one_step_under_is_filled() {
+        let stack = kit_stack();
+        let layers = [(Layer::Metal1, stack.m1_width, stack.m1_space), (Layer::Metal2, stack.m2_width, stack.m2_space)];
+        for (layer, wire, space) in layers {
+            // two wire ends whose corners are (dx, dy) apart
+            let pair = |dx: i64, dy: i64| {
+                let upper = Rect::new(600 + dx, wire + dy, 1200 + dx, 2 * wire + dy);
+                Canvas { shapes: vec![on(layer, Rect::new(0, 0, 600, wire), "n1"), on(layer, upper, "n1")] }
+            };
+            let dy = 125;
+            let dx = (0..).step_by(GRID as usize).find(|d| d * d + dy * dy >= space * space).unwrap();
+            for (dx, dy) in [(0, space), (dx, dy)] {
+                let mut at_rule = pair(dx, dy);
+                assert!(filled(&mut at_rule, &[], layer, wire, space).is_empty(), "{:?} at ({}, {}) filled", layer, dx, dy);
+                assert_eq!(width_and_space_broken(&at_rule, layer), Vec::<String>::new(), "{:?} at ({}, {})", layer, dx, dy);
+
+                let (dx, dy) = if dx == 0 { (0, dy - GRID) } else { (dx - GRID, dy) };
+                let mut under = pair(dx, dy);
+                assert!(!width_and_space_broken(&under, layer).is_empty(), "{:?} at ({}, {}) passes unfilled", layer, dx, dy);
+                let fills = filled(&mut under, &[], layer, wire, space);
+                assert!(!fills.is_empty(), "{:?} at ({}, {}) left open", layer, dx, dy);
+                assert!(fills.iter().all(|r| r.width() >= wire && r.height() >= wire), "{:?}: {:?}", layer, fills);
+                assert_eq!(components(&rects_of(&under, layer, "n1")).len(), 1);
+                let broken = width_and_space_broken(&under, layer);
+                assert_eq!(broken, Vec::<String>::new(), "{:?} at ({}, {}): {:?}", layer, dx, dy, fills);
+            }
+        }
+    }
+
+    #[test]
+    fn narrow_overlap_gives_a_bridge_a_wire_wide() {
+        let stack = kit_stack();
+        let (rules, _) = kit();
+        let fp = Footprints::new(&stack, &rules).unwrap();
+        let wire = stack.m1_width;
+
+        // the wire's end reaches 150 nm under the pad
+        let pad = at(1500, 970, fp.via_pad_m1);
+        let end = pad.x0 + 150 - fp.wire.0;
+        let reaching = at(400, 630, fp.wire).union(&at(end, 630, fp.wire));
+        // two wires offset by 10 nm
+        let offset = [Rect::new(0, 0, wire, 500), Rect::new(10, 600, wire + 10, 1100)];
+
+        for pair in [[reaching, pad], offset] {
+            let overlap = (pair[0].x0.max(pair[1].x0), pair[0].x1.min(pair[1].x1));
+            assert_eq!(overlap.1 - overlap.0, 150);
+            let mut c = Canvas { shapes: pair.iter().map(|&r| on(Layer::Metal1, r, "n1")).collect() };
+            let fills = filled(&mut c, &[], Layer::Metal1, wire, stack.m1_space);
+            assert_eq!(fills.len(), 1, "{:?}", fills);
+            let bridge = fills[0];
+            assert!(bridge.width() >= wire, "{:?}", bridge);
+            assert_eq!(overlap.0 - bridge.x0, bridge.x1 - overlap.1, "{:?} not centred on {:?}", bridge, overlap);
+            assert_eq!(components(&rects_of(&c, Layer::Metal1, "n1")).len(), 1);
+            assert_eq!(width_and_space_broken(&c, Layer::Metal1), Vec::<String>::new(), "{:?}", bridge);
+        }
+    }
+
+    #[test]
+    fn fill_keeps_clear_of_other_nets() {
+        let stack = kit_stack();
+        let shapes = pad_over_wire_end(0, false);
+        let pad = shapes[2].rect;
+        // right of the wire's end and below the pad, a spacing rule from both
+        let other = on(Layer::Metal1, Rect::new(pad.x0 + stack.m1_space, 300, pad.x0 + 400, 550), "n2");
+        for own in [shapes[0].rect, pad] {
+            assert!(own.distance(&other.rect) >= stack.m1_space as f64);
+        }
+
+        let mut beside = Canvas { shapes: [shapes.clone(), vec![other.clone()]].concat() };
+        assert!(filled(&mut beside, &[], Layer::Metal1, stack.m1_width, stack.m1_space).is_empty());
+        assert!(width_and_space_broken(&beside, Layer::Metal1).contains(&"M1.b".to_string()));
+
+        let mut held = Canvas { shapes: shapes.clone() };
+        assert!(filled(&mut held, &[other.clone()], Layer::Metal1, stack.m1_width, stack.m1_space).is_empty());
+
+        // further off, the corner is filled clear of it
+        let far = on(Layer::Metal1, Rect::new(pad.x0 + 400, 300, pad.x0 + 600, 550), "n2");
+        let mut apart = Canvas { shapes: [shapes, vec![far.clone()]].concat() };
+        let fills = filled(&mut apart, &[], Layer::Metal1, stack.m1_width, stack.m1_space);
+        assert!(!fills.is_empty());
+        assert!(fills.iter().all(|r| r.distance(&far.rect) >= stack.m1_space as f64));
     }
 }
