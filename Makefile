@@ -14,7 +14,7 @@ CORNERS := typ_1p20V_25C slow_1p08V_125C
 TYPICAL := typ_1p20V_25C
 LIBRARY := plafa_core
 
-.PHONY: all install cells cell views characterise publish pin-access block test study check signoff template srpl-schematic clean
+.PHONY: all install cells cell sets views characterise publish pin-access block test study check signoff template srpl-schematic clean
 
 # a layout whose LEF fails the access-track count is not kept
 .DELETE_ON_ERROR:
@@ -56,6 +56,20 @@ build/reports/generation.rst: $(foreach c,$(CELLS),build/gds/$(c).gds) tools/gen
 # one cell rebuilt whatever its age, as a fault's command does
 cell: $(PLAFA) $(VENV)/installed
 	$(PLAFA) build $(CELL) --python $(PY)
+
+# every cell again in the other row set, in a copy under build/sets/second with its
+# caps raised to SETS_CAP, against this tree's logs and committed typical Liberty
+SETS_CAP    := 600
+KIT_TYPICAL  = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_$(TYPICAL).lib
+
+sets: build/reports/row_sets.rst
+
+build/reports/row_sets.rst: $(foreach c,$(CELLS),build/gds/$(c).gds) tools/row_sets.sh tools/row_set_variant.py tools/row_set_report.py
+	tools/row_sets.sh second --fresh --logs build/logs --cap $(SETS_CAP) --jobs $(JOBS) $(CELLS)
+	$(PY) tools/row_set_report.py --cells $(CELLS) --set first build/logs views/lib solver/limits.toml \
+	    --set second build/sets/second/build/logs build/sets/second/build/views/lib build/sets/second/solver/limits.toml \
+	    --kit-lib $(KIT_TYPICAL) \
+	    --run "make sets on $$(git describe --always --dirty 2>/dev/null || echo 'an unknown commit')" --out $@
 
 # OpenROAD's pin access on every built cell in every flip
 pin-access: $(foreach c,$(CELLS),build/lef/$(c).lef)
