@@ -9,7 +9,7 @@ VENV   := .venv
 PY     := $(VENV)/bin/python
 PLAFA  := plafa/target/release/plafa
 STAGE  := tools/stage.sh
-CELLS  := CGEN_X1 MUX2_TG_X1 XOR2_TG_X1 FA_MIR_X1
+CELLS  := CGEN_X1 MUX2_TG_X1 XOR2_TG_X1 FA_MIR_X1 FA_SRPL_X1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 TYPICAL := typ_1p20V_25C
 LIBRARY := plafa_core
@@ -48,9 +48,10 @@ build/gds/%.gds build/lef/%.lef: cells/%.cdl cells/%.toml tech/sg13g2_template.t
 	set -o pipefail; $(PY) tools/access_tracks.py build/lef/$*.lef --need 2 | tee -a build/logs/$*.log
 
 # model sizes, efforts against limits and routing figures of every cell
-build/reports/generation.rst: $(foreach c,$(CELLS),build/gds/$(c).gds) tools/generation_report.py
+build/reports/generation.rst: $(foreach c,$(CELLS),build/gds/$(c).gds) tools/generation_report.py doc/reports/row_sets_table.rst
 	@mkdir -p $(@D)
 	$(PY) tools/generation_report.py $(foreach c,$(CELLS),build/logs/$(c).log) --limits solver/limits.toml --budget 12 \
+	    --row-sets doc/reports/row_sets_table.rst \
 	    --run "make cells on $$(git describe --always --dirty 2>/dev/null || echo 'an unknown commit'), $(JOBS) jobs" --out $@
 
 # one cell rebuilt whatever its age, as a fault's command does
@@ -60,13 +61,16 @@ cell: $(PLAFA) $(VENV)/installed
 # every cell again in the other row set, in a copy under build/sets/second with its
 # caps raised to SETS_CAP, against this tree's logs and committed typical Liberty
 SETS_CAP    := 600
+# the cells described in the first set; CGEN_X1 and FA_SRPL_X1 are in the second, and the
+# variant tool writes second-set variants only
+SETS_CELLS  := MUX2_TG_X1 XOR2_TG_X1 FA_MIR_X1
 KIT_TYPICAL  = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_$(TYPICAL).lib
 
 sets: build/reports/row_sets.rst
 
-build/reports/row_sets.rst: $(foreach c,$(CELLS),build/gds/$(c).gds) tools/row_sets.sh tools/row_set_variant.py tools/row_set_report.py
-	tools/row_sets.sh second --fresh --logs build/logs --cap $(SETS_CAP) --jobs $(JOBS) $(CELLS)
-	$(PY) tools/row_set_report.py --cells $(CELLS) --set first build/logs views/lib solver/limits.toml \
+build/reports/row_sets.rst: $(foreach c,$(SETS_CELLS),build/gds/$(c).gds) tools/row_sets.sh tools/row_set_variant.py tools/row_set_report.py
+	tools/row_sets.sh second --fresh --logs build/logs --cap $(SETS_CAP) --jobs $(JOBS) $(SETS_CELLS)
+	$(PY) tools/row_set_report.py --cells $(SETS_CELLS) --set first build/logs views/lib solver/limits.toml \
 	    --set second build/sets/second/build/logs build/sets/second/build/views/lib build/sets/second/solver/limits.toml \
 	    --kit-lib $(KIT_TYPICAL) \
 	    --run "make sets on $$(git describe --always --dirty 2>/dev/null || echo 'an unknown commit')" --out $@

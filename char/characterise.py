@@ -352,25 +352,56 @@ class Job:
         return result
 
 
+def twin_arcs(cell, arcs):
+    """Arc key -> the key of the arc simulated for it.
+
+    Where inputs switch together (a legal pair), the arc of each pin of the group is one and the same
+    event: the first pin of the group in the cell's input order is simulated, and the arc of every other
+    pin takes its tables, output edge for output edge, with the sense flipped for an inverted partner."""
+    keys = {arc.key: arc for arc in arcs}
+    twins = {}
+    for arc in arcs:
+        group = [pin for pin in cell.inputs if pin == arc.related or pin in arc.partners]
+        first = group[0]
+        if first == arc.related:
+            twins[arc.key] = arc.key
+            continue
+        inverted = arc.partners[first]
+        flipped = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}
+        sense = flipped[arc.sense] if inverted else arc.sense
+        key = cellfunc.Arc(first, arc.output, sense, []).key
+        twin = keys.get(key)
+        if twin is None:
+            raise CharError(f"{cell.name}: arc {arc.key} has no twin {key} among the arcs of {first}")
+        if twin.states != arc.states:
+            raise CharError(f"{cell.name}: arc {arc.key} and its twin {key} differ in their side states")
+        twins[arc.key] = key
+    return twins
+
+
 def run_cell(job):
-    """Screen, leakage and capacitance in parallel, then every arc's table in parallel."""
+    """Screen, leakage and capacitance in parallel, then every simulated arc's table in parallel."""
     arcs = job.cell.arcs()
+    twins = twin_arcs(job.cell, arcs)
+    simulated = [arc for arc in arcs if twins[arc.key] == arc.key]
     started = time.monotonic()
-    with ThreadPoolExecutor(max_workers=len(arcs) + 3) as pool:
-        screening = pool.submit(job.screen, arcs)
+    with ThreadPoolExecutor(max_workers=len(simulated) + 3) as pool:
+        screening = pool.submit(job.screen, simulated)
         capacitance = pool.submit(job.capacitance)
         leakage = pool.submit(job.leakage)
         choice = screening.result()
-        tables = {arc.key: pool.submit(job.grid, arc, choice[arc.key]) for arc in arcs}
+        tables = {arc.key: pool.submit(job.grid, arc, choice[arc.key]) for arc in simulated}
         arc_results = []
         for arc in arcs:
+            source = twins[arc.key]
             arc_results.append({
                 "key": arc.key, "related": arc.related, "output": arc.output, "sense": arc.sense,
                 "when": arc.when(job.cell.inputs),
-                "state_rise": state_name(choice[arc.key]["rise"]),
-                "state_fall": state_name(choice[arc.key]["fall"]),
-                "screen": choice[arc.key]["screen"],
-                "tables": tables[arc.key].result()})
+                "simulated_as": source,
+                "state_rise": state_name(choice[source]["rise"]),
+                "state_fall": state_name(choice[source]["fall"]),
+                "screen": choice[source]["screen"],
+                "tables": tables[source].result()})
         pins = capacitance.result()
         leaks = leakage.result()
     return {

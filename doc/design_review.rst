@@ -455,6 +455,34 @@ it.
        case ``tests/cases/draw/lone_m2_pad.txt``, ``tools/access_tracks.py``
        (a foreign Metal2 at M2.b and one grid step nearer) and
        ``tools/pin_access.py`` on every built cell.
+   * - 20
+     - None of the kit's 54 combinational netlists could be read: 29 use
+       fingers and the other 25 have a device wider than the first row
+       set's strips.
+     - medium
+     - Folding of wide devices into fingers before the release; the second
+       row set takes the kit's X1 widths.
+     - The second row set is built (``stack::tests``); folding is not:
+       ``todo:plafa:folding``.
+   * - 24
+     - The X1 width cap of 0.61 and 1.09 um is a choice of the grid, not a
+       rule limit, and the weaker output NMOS makes CGEN_X1's lead over
+       sg13g2_a21o_1 hard to reach.
+     - medium
+     - A second row set with the kit's X1 widths, and the set chosen for
+       each cell by its specification rows, then width, then strength.
+     - ``stack::tests::second_set_rows_and_widths`` and the row-set table
+       of the generation report, which builds every cell in both sets.
+   * - 27
+     - The kit's 0.74 and 1.12 um devices fit a second row set with pads at
+       1.44 and 1.92 um, at zero margin on several rules.
+     - medium
+     - The set is derived from the rule values and the kit's widest devices
+       measured into the template, never typed, and every clearance that
+       fixes it is checked when it is built.
+     - ``stack::tests::first_set_rules_at_and_past`` and
+       ``stack::tests::second_set_rules_at_and_past`` hold each rule of
+       each set at its margin and one grid step past it.
 
 6. Review of the pin-access changes
 ===================================
@@ -796,8 +824,9 @@ part is not built yet, the cover names its row in ``signoff/pending``.
      - high
      - The second row set, with two contact rows for a 0.74 um NMOS, is
        built first for FA_SRPL_X1.
-     - Not built: ``todo:plafa:second_row_set`` and
-       ``todo:cell:FA_SRPL_X1``.
+     - FA_SRPL_X1 is built in the second set at 20 sites and passes every
+       drawn and model check of ``signoff/core.toml``; its floor is not a
+       proof (``todo:place:FA_SRPL_X1``).
    * - 31
      - The core block fills 7% of its core, too sparse to test pin access,
        and the cells' own Metal2 took 13 of FA_MIR_X1's 18 tracks in a
@@ -904,3 +933,73 @@ findings are listed in the table below.
      - medium
      - A lower width limit for rail pads, from the rules. Not built.
      - ``todo:plafa:rail_pad_contacts``.
+
+10. Findings of the second row set
+==================================
+
+The second row set was built with FA_SRPL_X1, and the four other central cells
+were built in it by a helper's study in a copy of the sources (row-set report).
+The study and the work on it found the cases in the table below. No fresh
+reviewer read this change, because the set is the one that the plan already
+describes; its derivation is checked rule by rule by ``stack::tests``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 1
+     - In the second set a lowered rail-pad PMOS has contact rows at 2.47
+       and 2.81 um, and the drawing checked before routing landed each
+       PMOS terminal on its highest row with a Metal1 landing of the
+       minimum area centred on it. On row 2.81 the landing came 85 nm
+       under the rail pad's Metal1, so XOR2_TG_X1 in the second set stopped
+       at plafa's rule checker before routing.
+     - high
+     - The landing takes the highest row where it keeps M1.b from every
+       rail-side pad, centred or grown down only.
+     - ``draw::tests::rail_pads_in_the_second_set_land_clear_of_the_pad``,
+       which fails without the change; XOR2_TG_X1 in the second set then
+       reaches routing (row-set report, Section 5).
+   * - 2
+     - The notch fill closed only facing edges, so a Via1 pad on row 0.97 um
+       and a wire of the same net on row 0.63 um were left 155 nm apart
+       corner to corner, and a bridge over a 150 nm overlap was drawn
+       150 nm wide, under M1.a.
+     - high
+     - Corners under the spacing rule get a fill a wire wide both ways, and
+       every bridge is widened to a wire with no step narrower than one.
+     - ``draw::tests::corner_of_a_via_pad_and_a_wire_is_filled``,
+       ``corner_at_the_spacing_rule_is_left_and_one_step_under_is_filled``,
+       ``narrow_overlap_gives_a_bridge_a_wire_wide`` and
+       ``fill_keeps_clear_of_other_nets``.
+   * - 3
+     - Two test logs of the generation report, a log without the row-set
+       line and one with it late, were hidden by ``.gitignore`` and not
+       committed, so the tests that read them failed in a clean tree.
+     - medium
+     - Both logs are committed with ``git add -f``.
+     - ``test_bad_log_exits_1`` in a clean clone (CI).
+   * - 4
+     - MUX2_TG_X1 in the second set ran its whole grid to the 150-unit
+       limit on its first 9-site arrangement, which ends the build, so no
+       other arrangement was tried; its first-set description cuts that
+       arrangement unproved, and the variant leaves the cut out.
+     - low
+     - None: the cell stays in the first set, where it builds at 9 sites.
+     - The row-set table of the generation report.
+   * - 5
+     - FA_SRPL_X1's arcs of a complemented input (A_N with A) are the same
+       event as the true input's, and were simulated twice, 30 arcs a
+       corner where 15 are distinct.
+     - medium
+     - The characteriser simulates the first pin of each legal pair and
+       writes the tables for both, the sense turned for the inverted pin.
+     - ``test_partner_arcs_take_the_first_pin_of_their_pair``,
+       ``test_partner_arc_without_its_twin_fails``,
+       ``test_partner_arc_with_other_side_states_fails``, and signoff's
+       arcs check, which simulates each arc of the Liberty again.

@@ -97,10 +97,15 @@ the netlist to that count.
 
 The pass devices must overpower the latch when an output flips: the falling
 node is pulled down through two pass devices in series against the latch
-PMOS that still holds it high. The pass devices are 0.61 um wide, the widest a
-single-finger NMOS fits in the row, and the latch devices are small (NMOS
-0.30 um, PMOS 0.40 um). The carry devices are full width (NMOS 0.61 um, PMOS
-1.09 um), because each branch has two devices in series.
+PMOS that still holds it high. The cell is drawn in the second row set, so
+every pass and carry NMOS is 0.74 um wide, the kit's X1 NMOS width, and has
+two contact rows; in the first set they were 0.61 um with one contact row,
+and the router stopped on those contacts. The carry PMOS are 1.09 um, because
+each branch has two devices in series. The latch devices are small (NMOS
+0.30 um, PMOS 0.40 um): the latch sweep (FA_SRPL_X1 latch NMOS width report)
+found every wider latch NMOS slower on the rising S or S_N, 238 ps at 0.30 um
+against 282 ps at 0.64 um, the least width with two contact rows, at the slow
+corner.
 
 4. Schematic simulation
 =======================
@@ -108,7 +113,9 @@ single-finger NMOS fits in the row, and the latch devices are small (NMOS
 `make srpl-schematic` runs the schematic (bench/fa_srpl_schematic.sp) through
 the eight input vectors in binary order, 10 ns each with 100 ps input edges,
 at the slow corner (mos_ss, 1.08 V, 125 C), with 3 fF on each output. The
-settled levels, read 9.5 ns into each vector, are given in the table below.
+settled levels, read 9.5 ns into each vector, are given in the table below,
+for the schematic of the second row set (run of ``make srpl-schematic`` on the
+schematic with 0.74 um pass and carry NMOS, issue 17).
 
 .. list-table::
    :header-rows: 1
@@ -117,14 +124,14 @@ settled levels, read 9.5 ns into each vector, are given in the table below.
      - Lowest high level (V)
      - Highest low level (V)
    * - S
-     - 1.07997
+     - 1.07996
      - 0.0000006
    * - S_N
-     - 1.07997
+     - 1.07996
      - 0.0000006
    * - CO
-     - 1.07994
-     - 0.000054
+     - 1.07993
+     - 0.000044
 
 Every output took its logic value in every vector, so the latch flipped at each
 change of the sum, and every level lies within 0.1 mV of its rail, inside the

@@ -9,8 +9,8 @@ FA_MIR_X1 and FA_SRPL_X1 both place, and their widths are proved under the
 placement model. FA_MIR_X1 also routes when its arrangement is drawn one site
 wider than proved, and is built by ``make cells`` and signed off in
 ``signoff/core.toml``; its build figures are in the generation report.
-FA_SRPL_X1 does not route yet, so it has no layout, LEF, extracted netlist,
-Liberty or Verilog, and is in neither. The figures below come from
+FA_SRPL_X1 did not route in the first row set; it routes in the second and
+is built and signed off there (Section 4). The figures of Sections 1 to 3 come from
 development runs of ``plafa build`` on the working tree of issue 10 (commit
 ``af7f036`` and its uncommitted changes, then ``33984e5`` and its uncommitted
 changes for the widened runs), with the placement and routing code as
@@ -124,5 +124,62 @@ only and its gate pads on rows 2 and 4, so most nets must climb to Metal2,
 while its nine pins need eighteen access points with runs on eighteen tracks.
 FA_SRPL_X1 drawn one and two sites wider than proved left 17 and 12 nodes.
 A poly pad beside a narrow diffusion (``todo:plafa:pad_beside_diffusion``)
-would take FA_MIR_X1 back to its proved width; FA_SRPL_X1 stays a pending row
-(``todo:cell:FA_SRPL_X1``).
+would take FA_MIR_X1 back to its proved width. FA_SRPL_X1 routes in the
+second row set (Section 4).
+
+4. FA_SRPL_X1 in the second row set
+===================================
+
+In the second row set every pass and carry NMOS of FA_SRPL_X1 is 0.74 um wide
+and has contact rows 0 and 1, and the gate pads sit on rows 1.44 and 1.92 um
+with no free row between them. The latch NMOS stays 0.30 um (FA_SRPL_X1
+latch NMOS width report). The development runs of ``plafa build`` on the
+working tree of issue 17, with a study limits file that raised the cell's
+cap and placement limit, gave the results in the table below. Every run drew
+the same placement; the routing effort was 6.09 to 6.13 units wherever the
+router converged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 26 30
+
+   * - Description values
+     - Sites
+     - Router
+     - Result
+   * - floor 21, latch NMOS 0.74 um, Metal2 bound 40
+     - 21
+     - converged, seed 1
+     - one same-net M1.b corner of 0.155 um left by the notch fill, which
+       now closes corners (``draw::tests``)
+   * - floor 21, latch NMOS 0.64 or 0.30 um, Metal2 bound 40
+     - 21
+     - converged, seeds 2 and 4
+     - built, checker clean, 37 and 23 of 40 horizontal pitches
+   * - floor 20, Metal2 bound 40
+     - 20
+     - converged, seed 3
+     - built, 36 of 40 horizontal pitches, 19 of 19 Metal2 tracks; drc,
+       abutment, lvs, pex, lef and original of ``signoff run`` pass
+   * - floor 20, Metal2 bound 36, 25, 22 or 20
+     - 20
+     - converged, seeds 1 to 11
+     - built; at bound 20, 16 pitches and 17 of 19 tracks
+   * - floor 20, Metal2 bound 16
+     - 20
+     - 1 node left at best
+     - windows at their limit and repair stages infeasible; the relaxation
+       without access points reached its 150-unit limit and the whole grid
+       with them its 300-unit limit, both with no answer, so 16 is not
+       shown unroutable
+   * - floor 19
+     - none
+     - not reached
+     - the placement model reached its 100-unit limit without deciding
+       19 sites
+
+FA_SRPL_X1 is therefore built at 20 sites with a Metal2 bound of 20, the least
+bound tried that routed, and a
+floor of 20 sites that is not a proof: a review probe of the second set ran
+the placement model without a floor for 400 units and ended with 20 sites
+found and a bound of 19 (``todo:place:FA_SRPL_X1``).

@@ -6,7 +6,7 @@ FA_SRPL_X1 latch NMOS width
 ===========================
 
 The sum outputs S and S_N of FA_SRPL_X1 are driven by an NMOS pass network and
-held by two cross-coupled inverters (FA_SRPL_X1 datasheet, Section 2). In the
+held by two cross-coupled inverters (FA_SRPL_X1 cell document, Section 2). In the
 second row set every NMOS of the pass network (MN_X*, MN_Y*, MN_S*, MN_T*) and
 of the carry (MN_C*) is 0.74 um wide, the kit's X1 NMOS width, which gives it
 two contact rows. The PMOS keep the widths of the schematic, so the latch

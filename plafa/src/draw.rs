@@ -139,12 +139,39 @@ pub fn placed(
     let land_w = 2 * fp.contact_pad.0;
     let land_h = ((m1_area + land_w - 1) / land_w + 9) / 10 * 10;
     let half_cont = (stack.contact / 2, stack.contact / 2);
+    // Metal1 of the rail-side pads, as drawn below
+    let rail_metal: Vec<Rect> = terminals
+        .iter()
+        .filter(|t| t.gate && t.rows == [stack.rows.len() - 1])
+        .filter_map(|t| {
+            let top = stack.rows.len() - 1;
+            let pad_y = gate_contact_y(problem, stack, placement, t.x, top);
+            (pad_y != stack.rows[top]).then(|| rail_pad_metal(stack, fp, t.x, pad_y, m1_area))
+        })
+        .collect();
     for t in terminals {
+        // the landing a PMOS terminal was given beside a rail-side pad
+        let mut landings: Vec<Option<Rect>> = Vec::new();
         let row = if t.gate {
             let k: usize = t.name.trim_start_matches("gate_k").parse().map_err(|_| Error::new("bad gate terminal name"))?;
             pad_rows[&k]
         } else if t.pmos {
-            *t.rows.last().ok_or_else(|| Error::new(format!("no contact row for {}", t.name)))?
+            // the highest row whose landing, centred or grown down only, keeps M1.b from every
+            // rail-side pad; else the highest, centred
+            let highest = *t.rows.last().ok_or_else(|| Error::new(format!("no contact row for {}", t.name)))?;
+            let mut chosen = (highest, None);
+            'rows: for &r in t.rows.iter().rev() {
+                let y = stack.rows[r];
+                let down = Rect::new(t.x - land_w / 2, y + fp.contact_pad.1 - land_h, t.x + land_w / 2, y + fp.contact_pad.1);
+                for landing in [at(t.x, y, (land_w / 2, land_h / 2)), down] {
+                    if rail_metal.iter().all(|m| landing.distance(m) >= stack.m1_space as f64) {
+                        chosen = (r, Some(landing));
+                        break 'rows;
+                    }
+                }
+            }
+            landings.push(chosen.1);
+            chosen.0
         } else {
             *t.rows.first().ok_or_else(|| Error::new(format!("no contact row for {}", t.name)))?
         };
@@ -152,12 +179,11 @@ pub fn placed(
         let pad_y = if t.gate { gate_contact_y(problem, stack, placement, t.x, row) } else { y };
         c.add(Layer::Cont, at(t.x, pad_y, half_cont), Some(&t.net));
         if pad_y == y {
-            c.add(Layer::Metal1, at(t.x, y, (land_w / 2, land_h / 2)), Some(&t.net));
+            let landing = landings.pop().flatten().unwrap_or_else(|| at(t.x, y, (land_w / 2, land_h / 2)));
+            c.add(Layer::Metal1, landing, Some(&t.net));
         } else {
             // a rail-side pad lands on the top row and the rail side only, wide enough for the area
-            let joined = at(t.x, pad_y, fp.contact_pad).union(&at(t.x, y, fp.contact_pad));
-            let half = ((m1_area + 2 * joined.height() - 1) / (2 * joined.height()) + 4) / 5 * 5;
-            c.add(Layer::Metal1, Rect::new(t.x - half.max(fp.contact_pad.0), joined.y0, t.x + half.max(fp.contact_pad.0), joined.y1), Some(&t.net));
+            c.add(Layer::Metal1, rail_pad_metal(stack, fp, t.x, pad_y, m1_area), Some(&t.net));
         }
     }
     let mut shapes = c.shapes;
@@ -307,6 +333,14 @@ pub fn draw(
     shapes.sort();
     shapes.dedup();
     Ok(CellLayout { name: subckt.name.clone(), width: w, height: h, shapes, pins })
+}
+
+/// Landing of a rail-side pad before routing: from the top row to the pad, wide enough for the Metal1 area.
+fn rail_pad_metal(stack: &Stack, fp: &Footprints, x: i64, pad_y: i64, m1_area: i64) -> Rect {
+    let top = stack.rows[stack.rows.len() - 1];
+    let joined = at(x, pad_y, fp.contact_pad).union(&at(x, top, fp.contact_pad));
+    let half = ((m1_area + 2 * joined.height() - 1) / (2 * joined.height()) + 4) / 5 * 5;
+    Rect::new(x - half.max(fp.contact_pad.0), joined.y0, x + half.max(fp.contact_pad.0), joined.y1)
 }
 
 /// Centre of a column's poly pad: its channel row, or the rail-side place above a lowered PMOS.
@@ -704,9 +738,13 @@ mod tests {
 
     /// Rules broken by PMOS columns of the rail cell at the given pitches, every neighbour sharing.
     fn broken_rail(pmos: &[(usize, bool)], pitches: &[i64]) -> Vec<String> {
+        broken_rail_in(crate::stack::RowSet::First, pmos, pitches)
+    }
+
+    fn broken_rail_in(set: crate::stack::RowSet, pmos: &[(usize, bool)], pitches: &[i64]) -> Vec<String> {
         let subckt = parse_cdl(RAIL, "rail.cdl").unwrap().remove(0);
         let problem = Problem::new(&subckt).unwrap();
-        let mut stack = kit_stack();
+        let mut stack = crate::stack::tests::kit_set(set);
         stack.rail_pads = true;
         let (rules, template) = kit();
         let fp = Footprints::new(&stack, &rules).unwrap();
@@ -733,6 +771,15 @@ mod tests {
         let g = gap(Gap::RailPadStep);
         assert_eq!(broken_rail(&cols, &[g]), Vec::<String>::new());
         assert!(broken_rail(&cols, &[g - 5]).contains(&"Act.c".to_string()));
+    }
+
+    #[test]
+    fn rail_pads_in_the_second_set_land_clear_of_the_pad() {
+        // a lowered PMOS there has contact rows 4 and 5; a landing on row 5 grown both ways
+        // came 85 nm under the rail pad's Metal1, so it lands lower or grows down
+        let set = crate::stack::RowSet::Second;
+        assert_eq!(broken_rail_in(set, &[(1, true), (0, true)], &[gap(Gap::RailPadStep)]), Vec::<String>::new());
+        assert_eq!(broken_rail_in(set, &[(3, false), (4, false)], &[gap(Gap::PadSameRow)]), Vec::<String>::new());
     }
 
     #[test]

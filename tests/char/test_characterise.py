@@ -128,6 +128,45 @@ def test_outputs_that_share_an_event(state, count):
     assert characterise.switching_outputs(full_adder(), arc, state) == count
 
 
+def complement_adder():
+    tree = cellfunc.parse
+    return cellfunc.Cell("FAC", ["A", "A_N", "B", "B_N"], ["S", "CO"],
+                         {"S": tree("A ^ B"), "CO": tree("A & B")}, tree("(A ^ A_N) & (B ^ B_N)"),
+                         ["A", "A_N", "B", "B_N", "S", "CO", "VDD", "VSS"])
+
+
+def test_partner_arcs_take_the_first_pin_of_their_pair():
+    cell = complement_adder()
+    twins = characterise.twin_arcs(cell, cell.arcs())
+    assert twins["A_S_pos"] == "A_S_pos" and twins["B_CO_pos"] == "B_CO_pos"
+    # A_N rising is A falling: the sense flips, the output edge is the same
+    assert twins["A_N_S_neg"] == "A_S_pos" and twins["A_N_S_pos"] == "A_S_neg"
+    assert twins["A_N_CO_neg"] == "A_CO_pos" and twins["B_N_CO_neg"] == "B_CO_pos"
+    assert sum(key == source for key, source in twins.items()) * 2 == len(twins)
+
+
+def test_cell_without_pairs_simulates_every_arc():
+    cell = full_adder()
+    assert all(key == source for key, source in characterise.twin_arcs(cell, cell.arcs()).items())
+
+
+def test_partner_arc_without_its_twin_fails():
+    cell = complement_adder()
+    arcs = [arc for arc in cell.arcs() if arc.key != "A_S_pos"]
+    with pytest.raises(characterise.CharError, match="A_N_S_neg has no twin A_S_pos"):
+        characterise.twin_arcs(cell, arcs)
+
+
+def test_partner_arc_with_other_side_states_fails():
+    cell = complement_adder()
+    arcs = cell.arcs()
+    for arc in arcs:
+        if arc.key == "A_S_pos":
+            arc.states = []
+    with pytest.raises(characterise.CharError, match="differ in their side states"):
+        characterise.twin_arcs(cell, arcs)
+
+
 def test_event_without_a_switching_output_fails():
     cell = cellfunc.Cell("AND", ["A", "B"], ["X"], {"X": cellfunc.parse("A & B")}, None, ["A", "B", "X", "VDD", "VSS"])
     arc = cellfunc.Arc("A", "X", "positive_unate", [{"B": 0}])

@@ -17,9 +17,9 @@ module CGEN_X1 (G, P, CI, CO);
   assign CO = G | (P & CI);
 
   specify
-    if ((~P & ~CI) | (~P & CI) | (P & ~CI)) (G => CO) = (0.1701, 0.1905);
-    if (~G & CI) (P => CO) = (0.1648, 0.1886);
-    if (~G & P) (CI => CO) = (0.1629, 0.1696);
+    if ((~P & ~CI) | (~P & CI) | (P & ~CI)) (G => CO) = (0.1728, 0.1822);
+    if (~G & CI) (P => CO) = (0.1573, 0.1813);
+    if (~G & P) (CI => CO) = (0.1552, 0.1590);
   endspecify
 
 endmodule

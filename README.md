@@ -15,6 +15,21 @@ the kit's DRC rule values (`sg13g2_tech_default.json`), the row template in
 the kit's LEF and GDS by `tech/extract_template.py` and is never edited by
 hand.
 
+Each description names its row set (`row_set`), which fixes the Metal1 rows of
+the channel, the two rows of poly-contact pads and so the widest device of
+each strip. Both sets keep the strips at the implant rules (NMOS from
+0.48 um, PMOS up to 3.30 um) and the outer contact rows at the Metal1 pitch
+from them. The first set runs its rows at the pitch across the cell with the
+pads two rows apart (1.31 and 1.99 um), so that a free row lies between them,
+and takes an NMOS up to 0.61 um, with one contact row, and a PMOS up to
+1.09 um. The second set puts the low pad just clear of the kit's widest NMOS
+(0.74 um, measured into the template from the kit's cells) and the high pad
+Gat.b above it (1.44 and 1.92 um), which gives an NMOS of 0.64 um or more two
+contact rows and a PMOS up to 1.16 um, at the cost of the free row.
+`plafa/src/stack.rs` derives both sets from the rule values and the template
+and checks every clearance that fixes them (`Stack::margins`) each time it
+builds one.
+
 Before the models are built, every signal net is renamed after its first
 appearance on the devices, so that two schematics that differ only in their net
 names give the same models and the same solver work, and the drawing takes the
@@ -130,8 +145,15 @@ each build's log in `build/logs` and writes `build/reports/generation.rst`, the
 model sizes, efforts against `solver/limits.toml` and routing figures of every
 cell; `doc/reports/generation.rst` is a copy from a named run. FA_MIR_X1 is
 built one site wider than its proved width (`widen` in its description);
-FA_SRPL_X1 places but does not route yet and is not built by `make`
-(`doc/reports/full_adders.rst`). The environment must give `PDK_ROOT` (the kit is
+FA_SRPL_X1 and CGEN_X1 are built in the second row set, the other cells in the
+first. `make sets` builds each cell described in the first set again in the
+second, in a copy of the sources under `build/sets/second`, and writes the
+table of both sets (`doc/reports/row_sets.rst` gives the study run and the
+choice of each cell's set). `make srpl-latch` sweeps FA_SRPL_X1's latch NMOS at
+both corners (`doc/reports/srpl_latch.rst`). The characteriser simulates an
+arc of a pin that switches with its complement, as FA_SRPL_X1's A_N with A,
+once, as the arc of the first pin of the pair, and writes its tables for both
+pins with the sense turned for the inverted one. The environment must give `PDK_ROOT` (the kit is
 `$PDK_ROOT/ihp-sg13g2`) and `PYTHON_EXE` (a Python with KLayout's module).
 
 ## 3. Sign-off
