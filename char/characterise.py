@@ -77,7 +77,11 @@ def instance(cell, tag, nodes):
 def stimulus(cell, tag, related, partners, state, slew, vdd, loaded=None, load=None):
     """One instance: the related pin and its partners pulse from low, side pins hold.
 
-    The loaded output carries load, every other output LOADS[1]."""
+    The measured output carries the load of the point and every other output the least load of
+    the tables: outputs that a latch ties together, as FA_SRPL_X1's S and S_N, or that a pass
+    input charges, slow each other by the load the other one carries, and the supplies charge
+    every loaded output, so a heavier load elsewhere would enter the measured one's delay and
+    energy."""
     lines, nodes = [], {}
     for pin in cell.inputs:
         node = f"{pin.lower()}_{tag}"
@@ -92,7 +96,7 @@ def stimulus(cell, tag, related, partners, state, slew, vdd, loaded=None, load=N
         nodes[output] = f"{output.lower()}_{tag}"
     lines += instance(cell, tag, nodes)
     for output in cell.outputs:
-        capacitance = load if output == loaded else LOADS[1]
+        capacitance = load if output == loaded else LOADS[0]
         lines.append(f"cl_{output.lower()}_{tag} {nodes[output]} 0 {capacitance:g}p")
     return lines, nodes
 
@@ -272,12 +276,11 @@ class Job:
         values = self.deck(f"arc_{arc.key}", lines, expected, START_NS + 2 * WINDOW_NS)
         tables = {}
         for (edges, tags), (_, state) in zip(parts, groups):
-            # the supplies feed every output that switches; each takes its share of the energy
-            share = 1.0 / switching_outputs(self.cell, arc, state)
+            # each arc takes the whole energy of its event, as the sign-off's arcs check reads it,
+            # though an event that switches two outputs is then in both arcs
+            switching_outputs(self.cell, arc, state)
             for tag, slew_index, load_index in tags:
                 result = point_results(values, arc, tag, slew_index, load_index, vdd)
-                for edge in ("rise", "fall"):
-                    result[edge]["energy"] *= share
                 for edge in ("rise", "fall"):
                     if edges not in ("both", edge):
                         continue

@@ -1003,3 +1003,19 @@ describes; its derivation is checked rule by rule by ``stack::tests``.
        ``test_partner_arc_without_its_twin_fails``,
        ``test_partner_arc_with_other_side_states_fails``, and signoff's
        arcs check, which simulates each arc of the Liberty again.
+   * - 6
+     - Signoff's arcs check failed 59 of FA_SRPL_X1's items (delays up to
+       117% over ngspice, slews up to 16%, B's pin capacitance 30.5 fF
+       against 10 to 13 fF, energies 1.4 to 1.7 times): every instance
+       loaded its other outputs with 23.4 fF, which the latch couples to
+       the measured one, and the capacitance deck loaded the outputs that a
+       pass input charges.
+     - high
+     - The measured output carries the point's load and every other output
+       the least load of the tables, the capacitance deck loads every
+       output with that least load, and each arc holds the whole energy of
+       its event, as the check reads it. An event that switches two outputs
+       is then counted in both arcs (``todo:char:default_arcs``).
+     - ``test_the_measured_output_carries_the_load_of_the_point``,
+       ``test_outputs_carry_the_least_load_where_none_is_measured`` and
+       signoff's arcs check on every cell.

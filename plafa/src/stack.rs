@@ -453,42 +453,39 @@ pub mod tests {
         }
     }
 
+    // each rule: where it applies, its margin in the first and in the second set, the move toward it
+    const RULES: [(&str, &str, i64, i64, fn(&mut Stack, i64)); 13] = [
+        ("pSD.j", "NMOS diffusion to the tie's pSD", 0, 0, nmos_lower),
+        ("pSD.i", "PMOS diffusion inside the PMOS pSD", 0, 0, pmos_higher),
+        ("M1.b", "VSS rail to row 0", 150, 150, row0_down),
+        ("M1.b", "row 0 to row 1", 0, 0, row1_down),
+        ("M1.b", "top row to the VDD rail", 150, 150, top_row_up),
+        ("Cnt.c", "row 0 contact in the NMOS diffusion", 0, 0, row0_down),
+        ("Cnt.c", "top row contact in the PMOS diffusion", 0, 0, top_row_up),
+        ("Cnt.d", "poly pad around its contact", 0, 0, pad_narrower),
+        ("Cnt.e", "low pad contact to the widest NMOS", 0, 0, nmos_wider),
+        ("Cnt.e", "high pad contact to the widest PMOS", 0, 0, pmos_wider),
+        ("Gat.d", "low pad to the widest NMOS", 0, 0, low_pad_down),
+        ("Gat.d", "high pad to the widest PMOS", 0, 0, high_pad_up),
+        ("Gat.b", "low pad to high pad", 200, 0, high_pad_down),
+    ];
+
     #[test]
-    fn first_set_rules_at_and_past() {
-        let set = RowSet::First;
-        at_and_past(set, "pSD.j", "NMOS diffusion to the tie's pSD", 0, nmos_lower);
-        at_and_past(set, "pSD.i", "PMOS diffusion inside the PMOS pSD", 0, pmos_higher);
-        at_and_past(set, "M1.b", "VSS rail to row 0", 150, row0_down);
-        at_and_past(set, "M1.b", "row 0 to row 1", 0, row1_down);
-        at_and_past(set, "M1.b", "row 7 to the VDD rail", 150, top_row_up);
-        at_and_past(set, "Cnt.c", "row 0 contact in the NMOS diffusion", 0, row0_down);
-        at_and_past(set, "Cnt.c", "row 7 contact in the PMOS diffusion", 0, top_row_up);
-        at_and_past(set, "Cnt.d", "poly pad around its contact", 0, pad_narrower);
-        at_and_past(set, "Cnt.e", "low pad contact to the widest NMOS", 0, nmos_wider);
-        at_and_past(set, "Cnt.e", "high pad contact to the widest PMOS", 0, pmos_wider);
-        at_and_past(set, "Gat.d", "low pad to the widest NMOS", 0, low_pad_down);
-        at_and_past(set, "Gat.d", "high pad to the widest PMOS", 0, high_pad_up);
-        at_and_past(set, "Gat.b", "low pad to high pad", 200, high_pad_down);
+    fn every_rule_of_both_sets_at_and_past() {
+        for (rule, place, first, second, shift) in RULES {
+            for (set, margin) in [(RowSet::First, first), (RowSet::Second, second)] {
+                let top = kit_set(set).rows.len() - 1;
+                let place = place.replace("top row", &format!("row {}", top));
+                at_and_past(set, rule, &place, margin, shift);
+            }
+        }
     }
 
     #[test]
-    fn second_set_rules_at_and_past() {
-        let set = RowSet::Second;
-        at_and_past(set, "pSD.j", "NMOS diffusion to the tie's pSD", 0, nmos_lower);
-        at_and_past(set, "pSD.i", "PMOS diffusion inside the PMOS pSD", 0, pmos_higher);
-        at_and_past(set, "M1.b", "VSS rail to row 0", 150, row0_down);
-        at_and_past(set, "M1.b", "row 0 to row 1", 0, row1_down);
-        at_and_past(set, "M1.b", "row 1 to row 2", 130, low_pad_down);
-        at_and_past(set, "M1.b", "row 3 to row 4", 210, high_pad_up);
-        at_and_past(set, "M1.b", "row 6 to the VDD rail", 150, top_row_up);
-        at_and_past(set, "Cnt.c", "row 0 contact in the NMOS diffusion", 0, row0_down);
-        at_and_past(set, "Cnt.c", "row 6 contact in the PMOS diffusion", 0, top_row_up);
-        at_and_past(set, "Cnt.d", "poly pad around its contact", 0, pad_narrower);
-        at_and_past(set, "Cnt.e", "low pad contact to the widest NMOS", 0, nmos_wider);
-        at_and_past(set, "Cnt.e", "high pad contact to the widest PMOS", 0, pmos_wider);
-        at_and_past(set, "Gat.d", "low pad to the widest NMOS", 0, low_pad_down);
-        at_and_past(set, "Gat.d", "high pad to the widest PMOS", 0, high_pad_up);
-        at_and_past(set, "Gat.b", "low pad to high pad", 0, high_pad_down);
+    fn second_set_rows_beside_the_pads_at_and_past() {
+        // the rows next to the pads, which only the second set sets by its pads
+        at_and_past(RowSet::Second, "M1.b", "row 1 to row 2", 130, low_pad_down);
+        at_and_past(RowSet::Second, "M1.b", "row 3 to row 4", 210, high_pad_up);
     }
 
     #[test]

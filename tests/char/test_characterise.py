@@ -135,6 +135,26 @@ def complement_adder():
                          ["A", "A_N", "B", "B_N", "S", "CO", "VDD", "VSS"])
 
 
+def loads_of(lines):
+    return {line.split()[0]: line.split()[3] for line in lines if line.startswith("cl_")}
+
+
+def test_the_measured_output_carries_the_load_of_the_point():
+    cell = complement_adder()
+    state = {"A": 0, "A_N": 1, "B": 1, "B_N": 0}
+    lines, _ = characterise.stimulus(cell, "t", "A", {"A_N": True}, state, 0.0966, 1.2, "S", 0.18)
+    assert loads_of(lines) == {"cl_s_t": "0.18p", "cl_co_t": "0.001p"}
+    lines, _ = characterise.stimulus(cell, "t", "A", {"A_N": True}, state, 0.0966, 1.2, "CO", 0.0234)
+    assert loads_of(lines) == {"cl_s_t": "0.001p", "cl_co_t": "0.0234p"}
+
+
+def test_outputs_carry_the_least_load_where_none_is_measured():
+    cell = complement_adder()
+    state = {"A": 0, "A_N": 1, "B": 1, "B_N": 0}
+    lines, _ = characterise.stimulus(cell, "t", "B", {"B_N": True}, state, 0.0966, 1.2)
+    assert loads_of(lines) == {"cl_s_t": "0.001p", "cl_co_t": "0.001p"}
+
+
 def test_partner_arcs_take_the_first_pin_of_their_pair():
     cell = complement_adder()
     twins = characterise.twin_arcs(cell, cell.arcs())

@@ -196,22 +196,17 @@ def test_log_without_row_set_line_fails(tmp_path, capsys):
     assert "no row-set line" in capsys.readouterr().err
 
 
-def test_garbled_liberty_fails(tmp_path, capsys):
+@pytest.mark.parametrize("old,new,message", [
+    ("\"0.03, 0.13\");", "\"0.03, 0.13\";", "XOR2_TG_X1__typ_1p20V_25C.lib"),
+    ("0.03, 0.13", "0.03, x.13", "is not a list of numbers"),
+])
+def test_garbled_liberty_fails(tmp_path, capsys, old, new, message):
     setup_sets(tmp_path, SECOND_STOPPED, "plafa: stop\n")
     lib = tmp_path / "first" / "XOR2_TG_X1__typ_1p20V_25C.lib"
-    lib.write_text(lib.read_text().replace("\"0.03, 0.13\");", "\"0.03, 0.13\";", 1))
+    lib.write_text(lib.read_text().replace(old, new, 1))
     status, _ = run(tmp_path)
     assert status == 1
-    assert "XOR2_TG_X1__typ_1p20V_25C.lib" in capsys.readouterr().err
-
-
-def test_liberty_table_with_letters_fails(tmp_path, capsys):
-    setup_sets(tmp_path, SECOND_STOPPED, "plafa: stop\n")
-    lib = tmp_path / "first" / "XOR2_TG_X1__typ_1p20V_25C.lib"
-    lib.write_text(lib.read_text().replace("0.03, 0.13", "0.03, x.13", 1))
-    status, _ = run(tmp_path)
-    assert status == 1
-    assert "is not a list of numbers" in capsys.readouterr().err
+    assert message in capsys.readouterr().err
 
 
 def test_missing_liberty_fails(tmp_path, capsys):

@@ -100,10 +100,15 @@ it at the centre of the grid, and the slowest state of each output edge is
 then swept over 6 input slews by 6 loads, with delay at 50% and slew from 20%
 to 80% as in the kit's Liberty. One deck holds a whole table as parallel
 instances, each with its own ramp, load and supply, and both edges in one run.
-Pin capacitance is the charge drawn from the pin's ramp over the swing in
-every side state, leakage is the power from every source in every input
+The measured output carries the load of the point and every other output the
+least load of the tables, because outputs that a latch ties together, as
+FA_SRPL_X1's S and S_N, slow each other by their loads, and the supplies
+charge every loaded output. Pin capacitance is the charge drawn from the pin's
+ramp over the swing in every side state, with every output at that least load, leakage is the power from every source in every input
 state, and the energy of an edge is what the supplies give less leakage and
-the load's CV². Every ngspice run is a batch process with one thread in its
+the load's CV², the whole event's in each arc, so that an event that switches
+two outputs, as FA_MIR_X1's S and CO, is counted in both of their arcs, as the
+sign-off's arcs check reads the tables. Every ngspice run is a batch process with one thread in its
 own folder under `build/char`, and the runs of all cells and corners share
 one pool of `JOBS` slots. `char/liberty.py` writes one library per cell and
 corner under `views/lib` and the merged library `views/plafa_core_CORNER.lib`
