@@ -35,11 +35,13 @@ def error_at(path, line, message):
 
 PLAFA_LINE = re.compile(r"(\S+): (.*)")
 
+# the row set a build prints first: its name, rows, pad rows and strip limits
+ROW_SET = re.compile(r"(first|second) row set, Metal1 rows \[([\d, ]+)\] nm, pads on rows (\d+) and (\d+), "
+                     r"NMOS up to (\d+) nm, PMOS up to (\d+) nm")
+
 # (form, how the text after "CELL: " starts, full patterns)
 PLAFA_FORMS = [
-    ("rowset", re.compile(r"\S+ row set, "), [
-        re.compile(r"(first|second) row set, Metal1 rows \[([\d, ]+)\] nm, pads on rows (\d+) and (\d+), "
-                   r"NMOS up to (\d+) nm, PMOS up to (\d+) nm")]),
+    ("rowset", re.compile(r"\S+ row set, "), [ROW_SET]),
     ("placement", re.compile(r"placement model "), [
         re.compile(r"placement model (\d+) variables, (\d+) rows \(attempt (\d+)\)")]),
     ("width", re.compile(r"width from the placement model "), [

@@ -16,11 +16,12 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import generation_report as gen  # noqa: E402
+
 TOOL = "tools/row_set_variant.py"
 OTHER = {"first": "second", "second": "first"}
 
-ROW_SET_LINE = re.compile(r"(\S+): (first|second) row set, Metal1 rows \[[\d, ]+\] nm, pads on rows \d+ and \d+, "
-                          r"NMOS up to (\d+) nm, PMOS up to (\d+) nm$")
 DEVICE = re.compile(r"(M[^\s=]+)((?:\s+[^\s=]+){4})\s+([^\s=]+)((?:\s+\S+=\S+)+)\s*$", re.IGNORECASE)
 WIDTH = re.compile(r"(\bw=)(\d+(?:\.\d+)?)(n|u)\b", re.IGNORECASE)
 ROW_SET_KEY = re.compile(r'^(\s*row_set\s*=\s*)"(first|second)"(.*)$')
@@ -36,11 +37,12 @@ class VariantError(Exception):
 # ----------------------------------------------------------------------------
 
 def strip_limits(log_text, cell, log_name="log"):
-    """(set, NMOS limit, PMOS limit) from the cell's row-set line."""
+    """(set, NMOS limit, PMOS limit) from the cell's row-set line, as the generation report reads it."""
     for line in log_text.splitlines():
-        match = ROW_SET_LINE.match(line.strip())
-        if match and match.group(1) == cell:
-            return match.group(2), int(match.group(3)), int(match.group(4))
+        plafa = gen.PLAFA_LINE.fullmatch(line.strip())
+        match = gen.ROW_SET.fullmatch(plafa[2]) if plafa and plafa[1] == cell else None
+        if match:
+            return match[1], int(match[5]), int(match[6])
     raise VariantError(f"{log_name}: no row-set line of {cell}")
 
 

@@ -11,8 +11,6 @@ use crate::stack::Stack;
 use crate::template::Template;
 use std::collections::{BTreeMap, BTreeSet};
 
-const GRID: i64 = 5;
-
 struct Canvas {
     shapes: Vec<Shape>,
 }
@@ -151,7 +149,7 @@ pub fn placed(
         .collect();
     for t in terminals {
         // the landing a PMOS terminal was given beside a rail-side pad
-        let mut landings: Vec<Option<Rect>> = Vec::new();
+        let mut landing = None;
         let row = if t.gate {
             let k: usize = t.name.trim_start_matches("gate_k").parse().map_err(|_| Error::new("bad gate terminal name"))?;
             pad_rows[&k]
@@ -170,7 +168,7 @@ pub fn placed(
                     }
                 }
             }
-            landings.push(chosen.1);
+            landing = chosen.1;
             chosen.0
         } else {
             *t.rows.first().ok_or_else(|| Error::new(format!("no contact row for {}", t.name)))?
@@ -179,8 +177,7 @@ pub fn placed(
         let pad_y = if t.gate { gate_contact_y(problem, stack, placement, t.x, row) } else { y };
         c.add(Layer::Cont, at(t.x, pad_y, half_cont), Some(&t.net));
         if pad_y == y {
-            let landing = landings.pop().flatten().unwrap_or_else(|| at(t.x, y, (land_w / 2, land_h / 2)));
-            c.add(Layer::Metal1, landing, Some(&t.net));
+            c.add(Layer::Metal1, landing.unwrap_or_else(|| at(t.x, y, (land_w / 2, land_h / 2))), Some(&t.net));
         } else {
             // a rail-side pad lands on the top row and the rail side only, wide enough for the area
             c.add(Layer::Metal1, rail_pad_metal(stack, fp, t.x, pad_y, m1_area), Some(&t.net));
@@ -289,12 +286,12 @@ pub fn draw(
 
     // same-net notches and the minimum areas, kept out of other nets' reserved places;
     // growth may open notches, so fill again
-    fill_notches(&mut c, &reserved, Layer::Metal1, stack.m1_width, stack.m1_space);
-    fill_notches(&mut c, &reserved, Layer::Metal2, stack.m2_width, stack.m2_space);
+    fill_notches(&mut c, &reserved, Layer::Metal1, stack.m1_width, stack.m1_space, stack.grid);
+    fill_notches(&mut c, &reserved, Layer::Metal2, stack.m2_width, stack.m2_space, stack.grid);
     grow_small_metal(&mut c, &reserved, Layer::Metal1, m1_area, stack.m1_width, stack.m1_space, (w, h))?;
     grow_small_metal(&mut c, &reserved, Layer::Metal2, m2_area, stack.m2_width, stack.m2_space, (w, h))?;
-    fill_notches(&mut c, &reserved, Layer::Metal1, stack.m1_width, stack.m1_space);
-    fill_notches(&mut c, &reserved, Layer::Metal2, stack.m2_width, stack.m2_space);
+    fill_notches(&mut c, &reserved, Layer::Metal1, stack.m1_width, stack.m1_space, stack.grid);
+    fill_notches(&mut c, &reserved, Layer::Metal2, stack.m2_width, stack.m2_space, stack.grid);
     reserved_clear(&c.shapes, &reserved, stack.m1_space, stack.m2_space)?;
 
     // pins in the schematic's port order
@@ -388,7 +385,7 @@ fn near_other(c: &Canvas, reserved: &[Shape], layer: Layer, net: &str, r: &Rect,
 }
 
 /// Close gaps narrower than the spacing rule between shapes of one net, each fill a wire wide or more.
-fn fill_notches(c: &mut Canvas, reserved: &[Shape], layer: Layer, wire: i64, space: i64) {
+fn fill_notches(c: &mut Canvas, reserved: &[Shape], layer: Layer, wire: i64, space: i64, grid: i64) {
     let nets: BTreeSet<String> = c.shapes.iter().filter(|s| s.layer == layer).filter_map(|s| s.net.clone()).collect();
     for net in nets {
         loop {
@@ -399,7 +396,7 @@ fn fill_notches(c: &mut Canvas, reserved: &[Shape], layer: Layer, wire: i64, spa
             'search: for corners in [false, true] {
                 for (i, ra) in rects.iter().enumerate() {
                     for rb in rects.iter().skip(i + 1) {
-                        let Some((corner, probes, fills)) = closures(ra, rb, wire, space) else { continue };
+                        let Some((corner, probes, fills)) = closures(ra, rb, wire, space, grid) else { continue };
                         if corner != corners || probes.iter().any(|p| rects.iter().any(|q| q.contains(p))) {
                             continue;
                         }
@@ -421,18 +418,18 @@ fn fill_notches(c: &mut Canvas, reserved: &[Shape], layer: Layer, wire: i64, spa
 /// For two shapes nearer than the spacing rule: whether they meet at a corner, the places that show
 /// the gap still open (it is closed where one shape holds any of them), and the fills that close it,
 /// best first.
-fn closures(ra: &Rect, rb: &Rect, wire: i64, space: i64) -> Option<(bool, Vec<Rect>, Vec<Rect>)> {
+fn closures(ra: &Rect, rb: &Rect, wire: i64, space: i64, grid: i64) -> Option<(bool, Vec<Rect>, Vec<Rect>)> {
     let gap_x = (rb.x0 - ra.x1).max(ra.x0 - rb.x1);
     let gap_y = (rb.y0 - ra.y1).max(ra.y0 - rb.y1);
     if gap_x > 0 && gap_x < space && gap_y < 0 {
-        let (gap, fill) = bridge(&transpose(ra), &transpose(rb), wire);
+        let (gap, fill) = bridge(&transpose(ra), &transpose(rb), wire, grid);
         Some((false, vec![transpose(&gap)], vec![transpose(&fill)]))
     } else if gap_y > 0 && gap_y < space && gap_x < 0 {
-        let (gap, fill) = bridge(ra, rb, wire);
+        let (gap, fill) = bridge(ra, rb, wire, grid);
         Some((false, vec![gap], vec![fill]))
     } else if gap_x >= 0 && gap_y >= 0 && gap_x * gap_x + gap_y * gap_y < space * space {
-        let upright = stubs(ra, rb, wire);
-        let across: Vec<Rect> = stubs(&transpose(ra), &transpose(rb), wire).iter().map(transpose).collect();
+        let upright = stubs(ra, rb, wire, grid);
+        let across: Vec<Rect> = stubs(&transpose(ra), &transpose(rb), wire, grid).iter().map(transpose).collect();
         let fills = if gap_y >= gap_x { [upright, across].concat() } else { [across, upright].concat() };
         Some((true, corner_probes(ra, rb), fills))
     } else {
@@ -443,7 +440,7 @@ fn closures(ra: &Rect, rb: &Rect, wire: i64, space: i64) -> Option<(bool, Vec<Re
 /// The gap in y between two shapes whose x spans overlap, and the bridge across it. The bridge is
 /// widened about the overlap until it is a wire wide and each side ends flush with or beyond a shape's
 /// side, or a wire from its far side, so no step of the joined outline is narrower than a wire.
-fn bridge(ra: &Rect, rb: &Rect, wire: i64) -> (Rect, Rect) {
+fn bridge(ra: &Rect, rb: &Rect, wire: i64, grid: i64) -> (Rect, Rect) {
     let (low, high) = if ra.y1 <= rb.y0 { (ra, rb) } else { (rb, ra) };
     let (x0, x1) = (ra.x0.max(rb.x0), ra.x1.min(rb.x1));
     let mut reach = (wire - (x1 - x0) + 1) / 2;
@@ -451,13 +448,13 @@ fn bridge(ra: &Rect, rb: &Rect, wire: i64) -> (Rect, Rect) {
         reach = reach.max((q.x1 - x1).min(q.x0 + wire - x1));
         reach = reach.max((x0 - q.x0).min(x0 + wire - q.x1));
     }
-    let reach = (reach.max(0) + GRID - 1) / GRID * GRID;
+    let reach = (reach.max(0) + grid - 1) / grid * grid;
     (Rect::new(x0, low.y1, x1, high.y0), Rect::new(x0 - reach, low.y1, x1 + reach, high.y0))
 }
 
 /// Stubs in y across the corner between two shapes, nearest the corner first. Each reaches a wire
 /// deep into either shape, or through it, so its ends leave no step narrower than a wire.
-fn stubs(ra: &Rect, rb: &Rect, wire: i64) -> Vec<Rect> {
+fn stubs(ra: &Rect, rb: &Rect, wire: i64, grid: i64) -> Vec<Rect> {
     let (low, high) = if ra.y1 <= rb.y0 { (ra, rb) } else { (rb, ra) };
     let (left, right) = if ra.x1 <= rb.x0 { (ra, rb) } else { (rb, ra) };
     let (y0, y1) = (low.y0.max(low.y1 - wire), high.y1.min(high.y0 + wire));
@@ -466,11 +463,11 @@ fn stubs(ra: &Rect, rb: &Rect, wire: i64) -> Vec<Rect> {
     }
 
     // x places that overlap both shapes and stay within their outer sides
-    let width = wire.max(right.x0 - left.x1 + 2 * GRID);
-    let first = left.x0.max(right.x0 + GRID - width);
-    let last = (left.x1 - GRID).min(right.x1 - width);
-    let centre = (left.x1 + right.x0 - width).div_euclid(2 * GRID) * GRID;
-    let mut places: Vec<i64> = (first..=last).step_by(GRID as usize).collect();
+    let width = wire.max(right.x0 - left.x1 + 2 * grid);
+    let first = left.x0.max(right.x0 + grid - width);
+    let last = (left.x1 - grid).min(right.x1 - width);
+    let centre = (left.x1 + right.x0 - width).div_euclid(2 * grid) * grid;
+    let mut places: Vec<i64> = (first..=last).step_by(grid as usize).collect();
     places.sort_by_key(|&x| ((x - centre).abs(), x));
     places.into_iter().map(|x| Rect::new(x, y0, x + width, y1)).collect()
 }
@@ -901,7 +898,7 @@ mod tests {
     /// Fill the canvas and return what was added.
     fn filled(c: &mut Canvas, reserved: &[Shape], layer: Layer, wire: i64, space: i64) -> Vec<Rect> {
         let before = c.shapes.len();
-        fill_notches(c, reserved, layer, wire, space);
+        fill_notches(c, reserved, layer, wire, space, kit_stack().grid);
         c.shapes[before..].iter().map(|s| s.rect).collect()
     }
 
@@ -950,13 +947,14 @@ mod tests {
                 Canvas { shapes: vec![on(layer, Rect::new(0, 0, 600, wire), "n1"), on(layer, upper, "n1")] }
             };
             let dy = 125;
-            let dx = (0..).step_by(GRID as usize).find(|d| d * d + dy * dy >= space * space).unwrap();
+            let grid = stack.grid;
+            let dx = (0..).step_by(grid as usize).find(|d| d * d + dy * dy >= space * space).unwrap();
             for (dx, dy) in [(0, space), (dx, dy)] {
                 let mut at_rule = pair(dx, dy);
                 assert!(filled(&mut at_rule, &[], layer, wire, space).is_empty(), "{:?} at ({}, {}) filled", layer, dx, dy);
                 assert_eq!(width_and_space_broken(&at_rule, layer), Vec::<String>::new(), "{:?} at ({}, {})", layer, dx, dy);
 
-                let (dx, dy) = if dx == 0 { (0, dy - GRID) } else { (dx - GRID, dy) };
+                let (dx, dy) = if dx == 0 { (0, dy - grid) } else { (dx - grid, dy) };
                 let mut under = pair(dx, dy);
                 assert!(!width_and_space_broken(&under, layer).is_empty(), "{:?} at ({}, {}) passes unfilled", layer, dx, dy);
                 let fills = filled(&mut under, &[], layer, wire, space);

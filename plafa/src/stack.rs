@@ -33,6 +33,8 @@ pub enum Gap {
 #[derive(Debug, Clone)]
 pub struct Stack {
     pub gate_length: i64,
+    /// drawing grid of the rules
+    pub grid: i64,
     pub site: i64,
     pub height: i64,
     pub set: RowSet,
@@ -197,6 +199,7 @@ impl Stack {
         let end_contact = gate_length / 2 + cnt_f + cnt_a / 2;
         let stack = Stack {
             gate_length,
+            grid,
             site: template.site.width,
             height: template.site.height,
             set,
