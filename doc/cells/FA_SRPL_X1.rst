@@ -32,7 +32,10 @@ The pins are listed in the table below.
        members differ
    * - S, S_N
      - output
-     - S = A ^ B ^ CI and its complement, latch nodes of the sum network
+     - S = A ^ B ^ CI and its complement, latch nodes of the sum network.
+       The Liberty holds only while the other of the two carries the least
+       load of the tables (1 fF), because a load on S_N slows a rising S, and
+       the reverse.
    * - CO
      - output
      - CO = maj(A, B, CI), a static CMOS output
