@@ -108,8 +108,8 @@ while the other sum output is left at that load. They also assume ideal sources
 on every input. The pass network draws the output current through the drivers
 of its inputs, so a path through FA_SRPL_X1 that cells drive is slower than
 OpenSTA reports from these tables. Pin capacitance is the charge drawn from
-the pin's ramp over the swing in every side state, with every output at that least load, leakage is the power from every source in every input
-state, and the energy of an edge is what the supplies give less leakage and
+the pin's ramp over the swing in every side state, with every output at that
+least load, leakage is the power from every source in every input state, and the energy of an edge is what the supplies give less leakage and
 the load's CV², the whole event's in each arc, so that an event that switches
 two outputs, as FA_MIR_X1's S and CO, is counted in both of their arcs, as the
 sign-off's arcs check reads the tables. Every ngspice run is a batch process with one thread in its
